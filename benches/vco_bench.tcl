@@ -1,0 +1,291 @@
+# Common testbench around the vco top level, for the command benches
+package require Tcl 8.6
+package provide vco_bench 1.0
+
+namespace eval ::bench {
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+}
+lappend auto_path [file join $::bench::root lib] [file join $::bench::root trim] [file join $::bench::root measure]
+package require vco_spice
+
+namespace eval ::bench {
+    variable settle 10e-9
+    variable stop 15e-9
+    variable step 1e-12
+    variable point_count 0
+    variable decks 0
+    variable condition {}
+}
+
+# Corner and sample, as signoff hands them over
+proc ::bench::setup {} {
+    variable condition
+    foreach name {HEADER NETLIST DIR VDD TEMP CORNER} {
+        if {![info exists ::env(SIGNOFF_$name)] || $::env(SIGNOFF_$name) eq ""} {
+            error "bench: SIGNOFF_$name is not set; run this bench through signoff"
+        }
+    }
+    foreach name {HEADER NETLIST} {
+        if {![file readable $::env(SIGNOFF_$name)]} {
+            error "bench: $::env(SIGNOFF_$name) can't be read"
+        }
+    }
+    set seed [expr {[info exists ::env(SIGNOFF_SEED)] ? $::env(SIGNOFF_SEED) : ""}]
+    set condition [dict create vdd $::env(SIGNOFF_VDD) temp $::env(SIGNOFF_TEMP) \
+        corner $::env(SIGNOFF_CORNER) seed $seed dir $::env(SIGNOFF_DIR)]
+    file mkdir [file join $::env(SIGNOFF_DIR) runs]
+    return $condition
+}
+
+proc ::bench::vdd {} {
+    variable condition
+    return [dict get $condition vdd]
+}
+
+proc ::bench::log {line} {
+    variable condition
+    set handle [open [file join [dict get $condition dir] bench.log] a]
+    puts $handle $line
+    close $handle
+}
+
+# Figures go to stdout, one 'name = value' line each
+proc ::bench::figure {name value} {
+    if {![string is double -strict $value]} {
+        error "bench: figure $name is '$value', not a number"
+    }
+    puts [format "%s = %.6g" $name $value]
+}
+
+proc ::bench::code_bits {code width} {
+    set bits {}
+    for {set bit 0} {$bit < $width} {incr bit} {
+        lappend bits [expr {($code >> $bit) & 1}]
+    }
+    return $bits
+}
+
+# The radio's drive and load around the macro. Supply, codes and tune are
+# parameters, so one deck serves a whole batch of points.
+proc ::bench::fixture {{supply dc} {codes {}}} {
+    set values [dict merge {vt 0.6 b0 0 b1 0 b2 0 c0 0 c1 0 c2 0 c3 0} $codes]
+    set text "\n.param vsup={vdd}"
+    dict for {name value} $values {
+        append text " $name=$value"
+    }
+    append text {
+
+
+* supply through 1 ohm
+}
+    if {$supply eq "step"} {
+        append text "Vsupply supply 0 PWL(0 0 1n {vsup})\n"
+    } else {
+        append text "Vsupply supply 0 {vsup}\n"
+    }
+    append text {Rsupply supply vdd 1
+
+* reference current, 1 Mohm and 0.5 pF at the pin
+Iref vdd iref {iref}
+Rref vdd iref 1Meg
+Cref iref 0 0.5p
+
+* tune voltage through 1 kohm, 10 pF at the pin
+Vtune tune_source 0 {vt}
+Rtune tune_source vtune 1k
+Ctune vtune 0 10p
+
+* code pins from 0 V or vdd through 1 kohm
+Vband0 band0_source 0 {b0*vsup}
+Vband1 band1_source 0 {b1*vsup}
+Vband2 band2_source 0 {b2*vsup}
+Rband0 band0_source band0 1k
+Rband1 band1_source band1 1k
+Rband2 band2_source band2 1k
+Vcur0 cur0_source 0 {c0*vsup}
+Vcur1 cur1_source 0 {c1*vsup}
+Vcur2 cur2_source 0 {c2*vsup}
+Vcur3 cur3_source 0 {c3*vsup}
+Rcur0 cur0_source cur0 1k
+Rcur1 cur1_source cur1 1k
+Rcur2 cur2_source cur2 1k
+Rcur3 cur3_source cur3 1k
+
+Xdut vdd 0 iref vtune band0 band1 band2 cur0 cur1 cur2 cur3 lop lon vco
+
+* divider input: one nfet_01v8 gate a side, drain and source at 0.3 V, 20 fF of wire
+Vdivider divider 0 0.3
+Xdividerp divider lop divider 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+Xdividern divider lon divider 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+Cwirep lop 0 20f
+Cwiren lon 0 20f
+}
+    return $text
+}
+
+# Deck text with the corner's models, the cells and the top level
+proc ::bench::deck {name body control} {
+    variable root
+    variable condition
+    variable decks
+    incr decks
+    set path [file join [dict get $condition dir] runs $name.sp]
+    set handle [open $path w]
+    puts $handle "* $name at [dict get $condition corner]"
+    puts $handle ".include \"$::env(SIGNOFF_HEADER)\""
+    puts $handle ".include \"$::env(SIGNOFF_NETLIST)\""
+    puts $handle ".include \"[file join $root cells vco.spice]\""
+    puts $handle $body
+    puts $handle ".control"
+    puts $handle "set num_threads=1"
+    puts $handle $control
+    puts $handle ".endc"
+    puts $handle ".end"
+    close $handle
+    return $path
+}
+
+proc ::bench::code_values {band current vtune} {
+    lassign [code_bits $band 3] b0 b1 b2
+    lassign [code_bits $current 4] c0 c1 c2 c3
+    return [dict create vt $vtune b0 $b0 b1 $b1 b2 $b2 c0 $c0 c1 $c1 c2 $c2 c3 $c3]
+}
+
+proc ::bench::settings {band current vtune {supply ""}} {
+    if {$supply eq ""} {
+        set supply [vdd]
+    }
+    set text "alterparam vsup=$supply\n"
+    dict for {name value} [code_values $band $current $vtune] {
+        append text "alterparam $name=$value\n"
+    }
+    return "${text}reset\n"
+}
+
+# One point from a kicked tank. Frequency is the mean period of 20 rising
+# zero crossings after the settling time; swing is half the peak-to-peak of
+# the last 10 cycles.
+proc ::bench::point_control {band current vtune what {supply ""}} {
+    variable settle
+    variable stop
+    variable step
+    set window [expr {$stop - 10 / 4.87e9}]
+    set text [settings $band $current $vtune $supply]
+    append text "save v(xdut.outp) v(xdut.outn) v(lop) v(lon) v(vdd) i(vsupply)\n"
+    append text "tran $step $stop 0 $step\n"
+    append text "let vd = v(xdut.outp)-v(xdut.outn)\n"
+    if {"freq" in $what} {
+        append text "meas tran tfirst when vd=0 rise=1 td=$settle\n"
+        append text "meas tran tlast when vd=0 rise=21 td=$settle\n"
+        append text "let freq = 20/(tlast-tfirst)\n"
+        append text "print freq\n"
+    }
+    if {"swing" in $what} {
+        append text "meas tran vhigh max vd from=$window to=$stop\n"
+        append text "meas tran vlow min vd from=$window to=$stop\n"
+        append text "let swing = (vhigh-vlow)/2\n"
+        append text "print swing\n"
+    }
+    if {"lo" in $what} {
+        append text "let vlo = v(lop)-v(lon)\n"
+        append text "meas tran lohigh max vlo from=$window to=$stop\n"
+        append text "meas tran lolow min vlo from=$window to=$stop\n"
+        append text "let lo = (lohigh-lolow)/2\n"
+        append text "print lo\n"
+    }
+    if {"power" in $what} {
+        append text "let supplypower = -v(vdd)*i(vsupply)\n"
+        append text "meas tran poweravg avg supplypower from=$window to=$stop\n"
+        append text "let power = poweravg\n"
+        append text "print power\n"
+    }
+    append text "destroy all\n"
+    return $text
+}
+
+proc ::bench::kick {} {
+    return "\n* kick: 100 ps of 1 mA across the tank\nIkick xdut.outp xdut.outn PULSE(0 1m 50p 10p 10p 100p 1)\n"
+}
+
+# A batch of points in one ngspice process, so every point sees the same sample
+proc ::bench::run_points {name points what} {
+    variable point_count
+    set control ""
+    if {![llength $points]} {
+        error "bench: no points asked"
+    }
+    foreach point $points {
+        lassign $point band current vtune supply
+        append control [point_control $band $current $vtune $what $supply]
+    }
+    set path [deck $name "[fixture][kick]" $control]
+    set text [::spice::run $path]
+    incr point_count [llength $points]
+    set result {}
+    foreach quantity {freq swing lo power} {
+        if {$quantity in $what} {
+            dict set result $quantity [::spice::take $text $quantity [llength $points]]
+        }
+    }
+    return $result
+}
+
+# Trim callbacks
+proc ::bench::frequencies {current points} {
+    variable decks
+    set list {}
+    foreach point $points {
+        lassign $point band vtune
+        lappend list [list $band $current $vtune]
+    }
+    set found [dict get [run_points "freq[expr {$decks + 1}]" $list freq] freq]
+    foreach point $list value $found {
+        log "freq band [lindex $point 0] code $current vtune [lindex $point 2]: [format %.6g $value] Hz"
+    }
+    return $found
+}
+
+proc ::bench::swings {band current vtunes} {
+    variable decks
+    set list {}
+    foreach vtune $vtunes {
+        lappend list [list $band $current $vtune]
+    }
+    set found [dict get [run_points "swing[expr {$decks + 1}]" $list swing] swing]
+    foreach vtune $vtunes value $found {
+        log "swing band $band code $current vtune $vtune: [format %.4g $value] V"
+    }
+    return $found
+}
+
+proc ::bench::trim {} {
+    package require vco_trim
+    set result [::trim::search ::bench::frequencies ::bench::swings]
+    foreach line [dict get $result steps] {
+        log "trim: $line"
+    }
+    log "trim: band [dict get $result band] current [dict get $result current] window [dict get $result vlow] to [dict get $result vhigh] V"
+    return $result
+}
+
+proc ::bench::incr_points {{count 1}} {
+    variable point_count
+    incr point_count $count
+}
+
+proc ::bench::finish {} {
+    variable point_count
+    variable decks
+    figure sim_points $point_count
+    figure sim_decks $decks
+}
+
+# Top-level error handling for a bench script
+proc ::bench::main {script} {
+    if {[catch {uplevel #0 $script} message options]} {
+        puts stderr "bench failed: $message"
+        catch {::bench::log "bench failed: $message\n[dict get $options -errorinfo]"}
+        exit 1
+    }
+    exit 0
+}

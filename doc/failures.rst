@@ -1,0 +1,56 @@
+Design failures
+===============
+
+Each entry is a failure met while designing, with its cause and the fix that
+went in.
+
+Core oscillated at 9.3 GHz
+--------------------------
+The first core (C1 0.25 pF, three small varactor sections, 6 nH source
+coils) oscillated at 9.3 GHz at tt. The tank had only about 115 fF a side,
+because the source coil resonated with C2 near 5 GHz and made the source node
+inductive at 4.87 GHz, so the C1-C2 branch added almost nothing. We moved to
+10 nH source coils, a 0.49 pF C1 and a fixed MIM part of C2, so that C2 stays
+capacitive and n = C1/(C1+C2) sits near 1/2.
+
+Varactor arrays made every frequency point take 144 s
+-----------------------------------------------------
+With each section written as 15 separate cap_var_lvt instances the core had
+90 behavioural varactors, and one kicked-tank point took 144 s. The kit's
+varactor takes a finger count (vm) that scales its charge and resistance in
+one evaluation and its mismatch as for vm devices. With vm = 15 the same
+point takes 11 s and moves the frequency by 0.13% (the model's two 0.15 fF
+corner capacitors are not scaled by vm).
+
+Ground-referred gate bias left no headroom for the tail
+--------------------------------------------------------
+nfet_01v8_lvt at L = 0.15 um has a threshold near 0.59 V with the source
+0.28 V above the substrate, so the core needs about 0.8 V of Vgs at 1.4 mA a
+side. With a ground-referred gate bias the tail sits at vbias - 0.84 V, and
+0.25 V of tail needs vbias near 1.1 V, which a PMOS source can't give from
+1.14 V. The gate bias now follows vdd through an RC filter, which keeps the
+tail at vdd minus the core's Vgs. Pushing is not hurt, because the varactor
+sections take their bias through their own block capacitors and stay
+referred to ground.
+
+Error lines of ngspice went unseen
+----------------------------------
+The runner's error pattern used \b, which in a Tcl regular expression is a
+backspace and not a word boundary, so 'Error: measure ... out of interval'
+passed as a clean run. The pattern now uses \y, and checkvalid warnings count
+as errors too.
+
+Kicked points too short for the lowest bands
+--------------------------------------------
+A 14.5 ns point left 4.5 ns after the 10 ns settling time, which holds 21
+rising crossings only above 4.67 GHz, so band 5 and below failed at code 8.
+The points now run to 15 ns.
+
+Band plan missed the slow corner
+--------------------------------
+The first bank (18 fF units) put band 0 at 5.00 GHz and band 7 at 4.53 GHz
+at tt. At cap high every MIM grows by about 14%, which would move band 0
+below 4.84 GHz. The units went to 3.1 um (21 fF a side, about 90 MHz a
+step) and C1 and the fixed part of C2 shrank by 10% and 30%, which moved band
+0 to 5.31 GHz and band 7 to 4.66 GHz (schematic, tt, code 8, 0.6 V, with a
+placeholder buffer load).

@@ -1,0 +1,1 @@
+package ifneeded vco_spice 1.0 [list source [file join $dir spice.tcl]]

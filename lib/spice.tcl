@@ -1,0 +1,77 @@
+# ngspice in batch mode, with strict reading of what it prints
+package require Tcl 8.6
+package provide vco_spice 1.0
+
+namespace eval ::spice {
+    variable errorPattern {(?n)^\s*(Error|ERROR|Fatal|FATAL)\y|^\s*error:|simulation\(s\) aborted|interrupted due to error|Timestep too small|no such command|is not a valid .* line, ignored|^Undefined parameter|Unable to open input file|Too (few|many) parameters for subcircuit|could not find a valid modelname|singular matrix|[Nn]o convergence|Warning from checkvalid|IC on non-existent node}
+    variable runs 0
+}
+
+# Run one deck and return everything ngspice printed. Any error line, a
+# non-zero exit or a missing log is an error of the caller's run.
+proc ::spice::run {deck {log ""}} {
+    variable errorPattern
+    variable runs
+    if {![file readable $deck]} {
+        error "spice: no deck $deck"
+    }
+    if {$log eq ""} {
+        set log [file rootname $deck].log
+    }
+    incr runs
+    set status [catch {exec ngspice -b $deck >& $log} message]
+    if {![file readable $log]} {
+        error "spice: ngspice left no log for $deck: $message"
+    }
+    set handle [open $log]
+    set text [read $handle]
+    close $handle
+    if {[regexp -- $errorPattern $text line]} {
+        error "spice: ngspice reported '[string trim $line]' in $log"
+    }
+    if {$status} {
+        error "spice: ngspice failed on $deck ($message), see $log"
+    }
+    return $text
+}
+
+# Every 'name = number' line, as a dict of lists in the order printed
+proc ::spice::values {text} {
+    set found [dict create]
+    foreach line [split $text \n] {
+        if {[regexp {^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)} $line -> name value]} {
+            set name [string tolower $name]
+            regsub {,.*$} $value {} value
+            dict lappend found $name $value
+        }
+    }
+    return $found
+}
+
+# The named values, each printed exactly as often as asked and finite
+proc ::spice::take {text names {count 1}} {
+    set found [values $text]
+    set result {}
+    foreach name $names {
+        set key [string tolower $name]
+        if {![dict exists $found $key]} {
+            error "spice: no value '$name' in the output"
+        }
+        set list [dict get $found $key]
+        if {[llength $list] != $count} {
+            error "spice: '$name' printed [llength $list] times, expected $count"
+        }
+        foreach value $list {
+            if {![string is double -strict $value] || [string match -nocase *nan* $value] || [string match -nocase *inf* $value]} {
+                error "spice: '$name' is '$value', not a finite number"
+            }
+        }
+        lappend result {*}$list
+    }
+    return $result
+}
+
+proc ::spice::count {} {
+    variable runs
+    return $runs
+}
