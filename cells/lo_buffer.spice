@@ -1,8 +1,23 @@
-* scratch buffer
+* LO buffer: NMOS pair with res_high_po loads, tail mirrored from vbuf
 .subckt lo_buffer inp inn lop lon vbuf vdd vss
-XM1 lon inp tail vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=6 ad=0.58 as=0.87 pd=6.58 ps=9.87
-XM2 lop inn tail vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=6 ad=0.58 as=0.87 pd=6.58 ps=9.87
+
+* input pair
+* lvt, 6 fingers of 2 um: switches fully on 0.6 V differential with the gates at vdd, about 17 fF a side
+XM1 lon inp tail vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=6 ad=1.74 as=2.32 pd=13.74 ps=18.32
+XM2 lop inn tail vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=6 ad=1.74 as=2.32 pd=13.74 ps=18.32
+
+* loads
+* about 345 ohm: 0.4 V differential peak at 1.2 mA, pole near 10 GHz with the divider gate and wire
 XR1 vdd lon vss sky130_fd_pr__res_high_po w=2 l=0.9
 XR2 vdd lop vss sky130_fd_pr__res_high_po w=2 l=0.9
-XT tail vbuf vss vss sky130_fd_pr__nfet_01v8 w=192 l=0.5 nf=48 ad=0 as=0 pd=0 ps=0
-.ends
+
+* tail, 1.2 mA
+* Buffer mirror unit: one nfet_01v8 finger of 4 um x 0.5 um at 25 uA. The bias block's vbuf
+* diode is one finger and the tail is 48 (1:48).
+XMt tail vbuf vss vss sky130_fd_pr__nfet_01v8 w=192 l=0.5 nf=48 ad=27.84 as=29 pd=205.92 ps=214.5
+
+* estimated wire loads
+Clop lop vss 5f
+Clon lon vss 5f
+Ctail tail vss 10f
+.ends lo_buffer
