@@ -15,6 +15,7 @@ namespace eval ::bench {
     variable point_count 0
     variable decks 0
     variable condition {}
+    variable started [clock milliseconds]
 }
 
 # Corner and sample, as signoff hands them over
@@ -270,7 +271,9 @@ proc ::bench::trim {} {
 
 proc ::bench::incr_points {{count 1}} {
     variable point_count
+    variable decks
     incr point_count $count
+    incr decks
 }
 
 proc ::bench::finish {} {
@@ -278,6 +281,7 @@ proc ::bench::finish {} {
     variable decks
     figure sim_points $point_count
     figure sim_decks $decks
+    figure bench_seconds [expr {([clock milliseconds] - $::bench::started) / 1000.0}]
 }
 
 # Top-level error handling for a bench script

@@ -79,7 +79,8 @@ XMi1 vdd ksu1 iref vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.
 * conducts, which happens short of the final value.
 XMsu2 ksu2 vbn vss vss sky130_fd_pr__nfet_01v8 w=7.5 l=0.5 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
 XMpu2 ksu2 vss vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XCsu2 vdd ksu2 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+* 0.2 pF kick, so that ksu2 starts near vdd and Mi2 has full gate drive
+XCsu2 vdd ksu2 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XMi2 vdd ksu2 vbn vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 
 * start-up, PMOS gates
@@ -91,7 +92,7 @@ XCsp sp vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XMxp jp sp vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMpu3 jp vss vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XCsu3 vdd jp sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-* about 50 uA when on: vp dips 0.1 V below its final value at most
+* vp undershoots by 0.1 to 0.2 V, and the PMOS reference pulls it back within about 10 ns
 XMip vp jp vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * estimated wire loads

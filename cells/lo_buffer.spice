@@ -2,12 +2,12 @@
 .subckt lo_buffer inp inn lop lon vbuf vdd vss
 
 * input pair
-* lvt, 6 fingers of 2 um: switches fully on 0.6 V differential with the gates at vdd, about 17 fF a side
+* lvt, 6 fingers of 2 um: 0.6 V differential at the gates steers most of the tail, about 17 fF a side
 XM1 lon inp tail vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=6 ad=1.74 as=2.32 pd=13.74 ps=18.32
 XM2 lop inn tail vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=6 ad=1.74 as=2.32 pd=13.74 ps=18.32
 
 * loads
-* about 345 ohm: 0.4 V differential peak at 1.2 mA, pole near 10 GHz with the divider gate and wire
+* about 345 ohm: 0.45 V differential peak at 1.2 mA, pole near 10 GHz with the divider gate and wire
 XR1 vdd lon vss sky130_fd_pr__res_high_po w=2 l=0.9
 XR2 vdd lop vss sky130_fd_pr__res_high_po w=2 l=0.9
 

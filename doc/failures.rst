@@ -54,3 +54,31 @@ below 4.84 GHz. The units went to 3.1 um (21 fF a side, about 90 MHz a
 step) and C1 and the fixed part of C2 shrank by 10% and 30%, which moved band
 0 to 5.31 GHz and band 7 to 4.66 GHz (schematic, tt, code 8, 0.6 V, with a
 placeholder buffer load).
+
+Varactor model overflowed at the cold corners
+---------------------------------------------
+At ss_cold and ff_cold (and at tt with 1.14 V) the operating point of the
+whole circuit printed 'out of range for cosh' from the kit's cap_var_lvt
+model. The first Newton attempt from zero drives an isolated section node to
+thousands of volts, where log(cosh()) overflows; ngspice then recovers by
+gmin stepping, but the error line voids the run. Going straight to gmin
+stepping (noopiter) was not enough, since a later point at tt hit the same
+overflow inside gmin stepping. The configuration now sets noopiter and
+gminsteps=0, so every operating point is found by source stepping from zero,
+which kept the section nodes near their bias in every run made here.
+
+Ground-referred vbias could not hold 5 mV over supply
+-----------------------------------------------------
+A cascoded PMOS source into a resistor moved vbias by 9 to 21 mV between
+1.14 and 1.26 V, since at 1.14 V only about 0.29 V is left above an 0.85 V
+output. This was overtaken by the move to a vdd-referred gate bias above.
+
+Varactor biases settle in 75 to 85 ns with the core attached
+------------------------------------------------------------
+The three ladder taps each charge six block capacitors through 10 kohm from
+a 50 uA ladder, about 0.75 pC in all, so vvar0 to vvar2 reach 1% of their
+final value only after 73 to 84 ns (block simulation of the bias block with
+the core's feeds modelled, 1 ns supply edge). The oscillation grows while
+they settle, and the startup bench measures the time to 90% of the final
+amplitude with the whole circuit. Still open: a shorter Rv Cb or a start-up
+boost of the ladder current.

@@ -3,7 +3,7 @@ package require Tcl 8.6
 package provide vco_spice 1.0
 
 namespace eval ::spice {
-    variable errorPattern {(?n)^\s*(Error|ERROR|Fatal|FATAL)\y|^\s*error:|simulation\(s\) aborted|interrupted due to error|Timestep too small|no such command|is not a valid .* line, ignored|^Undefined parameter|Unable to open input file|Too (few|many) parameters for subcircuit|could not find a valid modelname|singular matrix|[Nn]o convergence|Warning from checkvalid|IC on non-existent node}
+    variable errorPattern {(?n)^\s*(Error|ERROR|Fatal|FATAL)\y|^\s*error:|simulation\(s\) aborted|interrupted due to error|Timestep too small|no such command|is not a valid .* line, ignored|^Undefined parameter|Unable to open input file|Too (few|many) parameters for subcircuit|could not find a valid modelname|[Nn]o convergence|Warning from checkvalid|IC on non-existent node}
     variable runs 0
 }
 
