@@ -17,13 +17,6 @@ proc circuit_without_coil {} {
     return "[join $kept \n]\nVground vss 0 0\n* DC feed in place of the tank coil\nLfeedp vdd outp 1\nLfeedn vdd outn 1\n"
 }
 
-proc write {path text} {
-    set handle [open $path w]
-    puts $handle $text
-    close $handle
-    return $path
-}
-
 ::bench::main {
     set condition [::bench::setup]
     set dir [file join [dict get $condition dir] runs]
@@ -31,7 +24,7 @@ proc write {path text} {
     set core [circuit_without_coil]
 
     # the coil's own loss across the drains
-    set coil [write [file join $dir coil.cir] "Xtank outp outn vdd tank_coil\nVdd vdd 0 0\n"]
+    set coil [::bench::write_file [file join $dir coil.cir] "Xtank outp outn vdd tank_coil\nVdd vdd 0 0\n"]
     set gcoil [::negres::conductance $coil outp outn -include $includes -dir $dir -name coil]
 
     set fixture [::bench::fixture dc]
@@ -42,7 +35,7 @@ proc write {path text} {
                 set codes [::bench::code_values $band $code $vtune]
                 set text [string map {"Xdut vdd 0 iref vtune band0 band1 band2 cur0 cur1 cur2 cur3 lop lon vco" ""} [::bench::fixture dc $codes]]
                 set name [format "negres_b%d_c%02d_v%02.0f" $band $code [expr {$vtune * 10}]]
-                set netlist [write [file join $dir $name.cir] "$text\n$core"]
+                set netlist [::bench::write_file [file join $dir $name.cir] "$text\n$core"]
                 set gnet [::negres::conductance $netlist outp outn -include $includes -dir $dir -name $name]
                 ::bench::incr_points
                 set margin [expr {-$gnet / $gcoil}]

@@ -5,13 +5,6 @@ package require vco_negres
 set offset 1e6
 set f0 4.87e9
 
-proc write {path text} {
-    set handle [open $path w]
-    puts $handle $text
-    close $handle
-    return $path
-}
-
 ::bench::main {
     set condition [::bench::setup]
     set dir [file join [dict get $condition dir] runs]
@@ -20,7 +13,7 @@ proc write {path text} {
     set codes [::bench::code_values $band $code 0.6]
 
     # tank inductance across the drains, from the coil cell
-    set coil [write [file join $dir coil.cir] "Xtank outp outn vdd tank_coil\nVdd vdd 0 0\n"]
+    set coil [::bench::write_file [file join $dir coil.cir] "Xtank outp outn vdd tank_coil\nVdd vdd 0 0\n"]
     lassign [::negres::impedance $coil outp outn -include [list $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST)] -dir $dir -name coil] rcoil xcoil
     set omega [expr {2 * acos(-1) * $f0}]
     set inductance [expr {$xcoil / $omega}]

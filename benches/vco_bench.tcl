@@ -231,6 +231,13 @@ proc ::bench::run_points {name points what} {
     return $result
 }
 
+proc ::bench::write_file {path text} {
+    set handle [open $path w]
+    puts $handle $text
+    close $handle
+    return $path
+}
+
 # Trim callbacks
 proc ::bench::frequencies {current points} {
     variable decks

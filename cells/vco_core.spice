@@ -2,7 +2,7 @@
 .subckt vco_core outp outn srcp srcn vtune vbias vvar0 vvar1 vvar2 vss
 
 * core pair
-* 16 fingers of 2 um: gm near 15 mS at 1.4 mA a side, Cgs kept under 40 fF
+* 16 fingers of 2 um: gm near 12 mS at 1.4 mA a side (tt), Cgs kept under 40 fF
 XM1p outp gp srcp vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=16 ad=4.64 as=4.64 pd=36.64 ps=36.64
 XM1n outn gn srcn vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=16 ad=4.64 as=4.64 pd=36.64 ps=36.64
 

@@ -47,7 +47,9 @@ that covers it. "Not yet" names the stage that will cover it.
        both move.
      - serious
      - The MIM share of the tank is set by the 2.5 nH coil, and the bank
-       covers about -4% to +10% of 4.87 GHz at tt (schematic). Units are
+       spans 5.17 to 4.57 GHz at tt, code 8 and 0.6 V (+6.2% to -6.2%,
+       schematic, CI run), 5.01 to 4.37 GHz at ss_hot and 5.29 to 4.75 GHz
+       at ff_cold. Units are
        3.1 um squares, below the plan's 5 um rule (see item R2-1).
      - band bench at ss_hot, ss_cold and ff_cold on the schematic. The
        extracted bank and the model record that moves the grid by a step:
@@ -84,7 +86,8 @@ that covers it. "Not yet" names the stage that will cover it.
        partial band tables, bisection of the current code, 1 ps step.
      - Halving the step to 0.5 ps moved a frequency point by 0.006%
        (doc/accuracy.rst). Points and times of each bench are recorded in the
-       README.
+       README: a trim takes 32 to 36 points and the whole run 975, both over
+       the budget, in 30 minutes on 8 cores.
    * - DR8
      - Phase-noise estimate with the bare coil Q.
      - minor
@@ -97,9 +100,10 @@ that covers it. "Not yet" names the stage that will cover it.
        one unit is about 50 fF, about 180 MHz a step.
      - serious
      - Units of 3.1 um (21 fF a side when on, about 16 fF of step with the
-       switch's off capacitance). Steps are 90 to 110 MHz at tt, so the
-       chosen band needs about 75 MHz on each side of 0.6 V, which the
-       tuning gives (about 110 MHz a side at tt).
+       switch's off capacitance). Steps are 72 to 97 MHz at tt (code 8,
+       0.6 V), so the chosen band needs up to about 80 MHz on each side of
+       its lock point. The chosen bands tune 67 to 155 MHz on each side of
+       0.6 V over the corners (schematic, CI run).
      - band bench at every corner (both sides of 0.6 V printed). Mismatch
        of the small units: swing_mismatch at ss_hot draws it; a band row
        under mismatch is not yet run.

@@ -38,7 +38,36 @@ Sub-1V Supply Voltage Operation" (M.-Y. Jeon and K.-T. Kim, Section II).
 
 ## Results
 
-RESULTS_TABLE
+Figures from the whole `signoff run signoff/vco.toml` of CI (.ci/run on a
+clean clone, 30 minutes on 8 cores). Every figure comes from the schematic:
+no block is drawn yet, so the rows that the specification asks on the
+extracted core are met on the schematic only (signoff/pending). Each
+trimmed bench runs the trim search itself at its own corner and sample.
+
+| Row | Limit | Worst | Where | Range over corners | Status |
+|---|---|---|---|---|---|
+| band_low, chosen band's lowest frequency | 4840 MHz max | 4768.8 MHz | ss_cold | 4704.3 to 4768.8 | met, schematic |
+| band_high, chosen band's highest frequency | 4900 MHz min | 4939.9 MHz | ss_hot | 4939.9 to 5000.7 | met, schematic |
+| startup, 90% of final swing after a supply step at 1.14 V | 100 ns max | 27.1 ns | ss_cold | 23.6 to 27.1 | met, schematic |
+| swing, tank, trimmed code, ss_hot | 0.6 V min | 0.645 V | ss_hot | | met, schematic |
+| swing_mismatch, 8 fixed-seed samples | 0.6 V min | 0.612 V | ss_hot sample 1 | 0.612 to 0.673 | met, schematic |
+| pushing, 1.14 to 1.26 V | 200 MHz/V max | 79.8 MHz/V | ss_cold | 46.8 to 79.8 | met, schematic |
+| power, code 8, whole macro from the supply | 7 mW max | 5.43 mW | tt | | met, schematic |
+| lo_swing, LO at the divider gates | 0.3 V min | 0.446 V | ff_cold | 0.446 to 0.523 | met, schematic |
+| lo_lock, tune voltage at 4.87 GHz | 0.4 to 0.8 V | 0.479 V | tt | | met, schematic |
+| model, model against transistors | 1% max | | | | not built (pending) |
+| phase_noise (stretch), estimate from .noise | -110 dBc/Hz max | -111.6 dBc/Hz | ss_hot | -115.5 to -111.6 | met, schematic, estimate |
+| negres_margin_mid, code 8, 0.6 V | 3 min | 3.25 | ss_hot | 3.25 to 5.16 | met, schematic |
+| negres_margin_low, code 0, worst tune | 1.5 min | 2.09 | ss_hot | 2.09 to 3.56 | met, schematic |
+
+The power figure is the whole macro from the supply, bias block included,
+so it bounds the core plus buffer power from above. The negres margins are
+the net negative conductance across the drains (tank coil taken out, every
+other load in place, small-signal AC at 4.87 GHz) over the tank coil's own
+loss (0.647 mS differential). The phase noise is a Leeson-type estimate: the
+noise current across the drains comes from .noise at the operating point,
+and ngspice has no periodic noise analysis. The verdict of the run is
+SIGNOFF OPEN, with the model row as the open item.
 
 ## Blocks
 
@@ -80,4 +109,24 @@ signoff/pending and calls `make test`.
 
 ## CPU record
 
-CPU_TABLE
+Counted in the CI run above (one ngspice process per batch of points, one
+thread each, eight benches at a time). A point is one kicked-tank transient
+of 15 ns, or one AC or noise solution in negres and pn.
+
+| Bench | Runs | Points | CPU time | Longest run |
+|---|---|---|---|---|
+| band | 4 | 160 | 2174 s | 582 s |
+| startup | 4 | 132 (plus one 120 ns start-up transient a run) | 2165 s | 582 s |
+| swing (with 8 mismatch samples) | 9 | 306 | 3797 s | 428 s |
+| pushing | 4 | 144 | 1705 s | 468 s |
+| power | 1 | 13 | 151 s | 151 s |
+| lo | 4 | 144 | 1755 s | 477 s |
+| negres | 4 | 72 | 31 s | 9 s |
+| pn | 4 | 4 | 51 s | 14 s |
+| whole run | 34 | 975 | 11830 s | 30 min wall |
+
+The budget was 20 points a trim and 900 points a whole sign-off. Both are
+missed: a full trim search takes 32 to 36 points, because every band step
+measures all eight bands at 0.6 V and the band step runs twice at two
+current codes, and the whole run takes 975 points. The wall time (30
+minutes) meets the CI aim.
