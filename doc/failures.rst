@@ -2,7 +2,9 @@ Design failures
 ===============
 
 Each entry is a failure met while designing, with its cause and the fix that
-went in.
+went in. Unless an entry says otherwise, its figures come from schematic
+simulations at tt made while designing (single kicked-tank points, or block
+runs of the bias block where named), not from the CI run.
 
 Core oscillated at 9.3 GHz
 --------------------------
