@@ -1,4 +1,4 @@
-# Band row: trim, then the chosen band over the tune range
+# Band rows: trim, then the chosen band over the tune range
 source [file join [file dirname [info script]] vco_bench.tcl]
 
 ::bench::main {
@@ -8,21 +8,33 @@ source [file join [file dirname [info script]] vco_bench.tcl]
     set current [dict get $trim current]
 
     # chosen band and its neighbours at the ends of the tune range
-    set points {}
+    set wanted {}
     foreach neighbour [list [expr {$band - 1}] $band [expr {$band + 1}]] {
         if {$neighbour < 0 || $neighbour > 7} {
             continue
         }
-        foreach vtune {0.2 1.0} {
-            lappend points [list $neighbour $vtune]
+        set voltages [expr {$neighbour == $band ? {0.2 0.6 1.0} : {0.2 1.0}}]
+        foreach vtune $voltages {
+            lappend wanted [list $neighbour $vtune]
         }
     }
-    lappend points [list $band 0.6]
-    set found [::bench::frequencies $current $points]
+    set missing {}
+    foreach point $wanted {
+        if {![llength [::bench::known $trim $current {*}$point]]} {
+            lappend missing $point
+        }
+    }
+    set fresh [dict create]
+    if {[llength $missing]} {
+        foreach point $missing freq [::bench::frequencies $current $missing] {
+            dict set fresh $point $freq
+        }
+    }
 
     set chosen {}
-    foreach point $points freq $found {
+    foreach point $wanted {
         lassign $point which vtune
+        set freq [expr {[dict exists $fresh $point] ? [dict get $fresh $point] : [lindex [::bench::known $trim $current {*}$point] 0]}]
         if {$which == $band} {
             dict set chosen $vtune $freq
         } else {

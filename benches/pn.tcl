@@ -1,38 +1,45 @@
-# Phase noise at 1 MHz, a Leeson-type estimate from .noise at the operating point
+# Phase noise at 1 MHz, a Leeson-type estimate from .noise at the trimmed codes
 source [file join [file dirname [info script]] vco_bench.tcl]
-package require vco_negres
 
 set offset 1e6
 set f0 4.87e9
 
 ::bench::main {
-    set condition [::bench::setup]
-    set dir [file join [dict get $condition dir] runs]
-    set band 3
-    set code 8
-    set codes [::bench::code_values $band $code 0.6]
-
-    # tank inductance across the drains, from the coil cell
-    set coil [::bench::write_file [file join $dir coil.cir] "Xtank outp outn vdd tank_coil\nVdd vdd 0 0\n"]
-    lassign [::negres::impedance $coil outp outn -include [list $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST)] -dir $dir -name coil] rcoil xcoil
+    ::bench::setup
+    set trim [::bench::trim]
+    set band [dict get $trim band]
+    set current [dict get $trim current]
+    set codes [::bench::code_values $band $current 0.6]
     set omega [expr {2 * acos(-1) * $f0}]
-    set inductance [expr {$xcoil / $omega}]
+
+    # tank capacitance from the coil, loaded Q from the passive loss with the tail off
+    lassign [::bench::coil] gcoil inductance
     set capacitance [expr {1.0 / ($omega * $omega * $inductance)}]
+    set goff [::bench::conductance [::bench::across passive $codes off]]
+    set loaded_q [expr {1.0 / ($omega * $inductance * ($goff + $gcoil))}]
 
     # noise current density across the drains
     set control "noise v(xdut.outp,xdut.outn) Iprobe lin 1 $f0 $f0\nsetplot noise1\nlet density = inoise_spectrum\nprint density\n"
     set body "[::bench::fixture dc $codes]\nIprobe xdut.outp xdut.outn dc 0 ac 1\n"
     set density [lindex [::spice::take [::spice::run [::bench::deck noise $body $control]] density] 0]
+    incr ::bench::point_count
 
-    # swing at the same codes
-    set swing [lindex [dict get [::bench::run_points swing [list [list $band $code 0.6]] swing] swing] 0]
+    # swing at the same codes, from the search where it measured this point
+    set pair [::bench::known $trim $current $band 0.6]
+    if {![llength $pair]} {
+        set pair [lindex [::bench::measure $current [list [list $band 0.6]]] 0]
+    }
+    set swing [lindex $pair 1]
 
     # tank voltage noise at the offset, half of it as phase noise
     set impedance [expr {1.0 / (2 * $capacitance * 2 * acos(-1) * $offset)}]
     set ratio [expr {$density * $density * $impedance * $impedance / ($swing * $swing)}]
     ::bench::figure pn_1mhz_dbc [expr {10 * log10($ratio)}]
+    ::bench::figure loaded_q $loaded_q
     ::bench::figure noise_density_pa [expr {$density * 1e12}]
     ::bench::figure tank_c_diff_ff [expr {$capacitance * 1e15}]
     ::bench::figure swing_v $swing
+    ::bench::figure trim_band $band
+    ::bench::figure trim_current $current
     ::bench::finish
 }

@@ -1,8 +1,8 @@
 # Start-up row: trim, then a supply step with seeded noise at the drains
 source [file join [file dirname [info script]] vco_bench.tcl]
 
-set stop 120e-9
-set step 2e-12
+set stop 80e-9
+set step 7e-12
 set sample_time 10e-12
 
 ::bench::main {
@@ -16,6 +16,7 @@ set sample_time 10e-12
     set control "noise v(xdut.outp,xdut.outn) Iprobe lin 1 4.87e9 4.87e9\nsetplot noise1\nlet density = inoise_spectrum\nprint density\n"
     set body "[::bench::fixture dc $codes]\nIprobe xdut.outp xdut.outn dc 0 ac 1\n"
     set density [lindex [::spice::take [::spice::run [::bench::deck noise $body $control]] density] 0]
+    incr ::bench::point_count
 
     # white noise of that density, sampled every 10 ps
     set sigma [expr {$density * sqrt(1.0 / (2 * $sample_time))}]
@@ -35,6 +36,7 @@ print t90
 "
     set text [::spice::run [::bench::deck startup $body $control]]
     lassign [::spice::take $text {final t90}] final t90
+    incr ::bench::point_count
 
     ::bench::figure t90_ns [expr {$t90 * 1e9}]
     ::bench::figure final_swing_v $final

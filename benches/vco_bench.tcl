@@ -7,11 +7,12 @@ namespace eval ::bench {
 }
 lappend auto_path [file join $::bench::root lib] [file join $::bench::root trim] [file join $::bench::root measure]
 package require vco_spice
+package require vco_negres
 
 namespace eval ::bench {
-    variable settle 10e-9
-    variable stop 15e-9
-    variable step 1e-12
+    variable stop 50e-9
+    variable step 7e-12
+    variable cycles 10
     variable point_count 0
     variable decks 0
     variable condition {}
@@ -163,40 +164,45 @@ proc ::bench::settings {band current vtune {supply ""}} {
     return "${text}reset\n"
 }
 
-# One point from a kicked tank. Frequency is the mean period of 20 rising
-# zero crossings after the settling time; swing is half the peak-to-peak of
-# the last 10 cycles.
+# One point from a kicked tank, at a fixed step. Ten periods at the end
+# give the frequency, and half their peak-to-peak the swing. The window
+# holds them down to 3.85 GHz.
+#
+# The point runs 50 ns because the varactor wells and their ladder taps take
+# the oscillation's rectified charge after the kick and settle over about
+# 40 ns, and the frequency follows them.
+#
+# The trapezoidal rule turns a tank of frequency f into one of
+# atan(pi f h)/(pi h) at step h, so the measured frequency is unwarped with
+# tan(). That takes out about 0.38% at 7 ps (doc/accuracy.rst).
 proc ::bench::point_control {band current vtune what {supply ""}} {
-    variable settle
     variable stop
     variable step
-    set window [expr {$stop - 10 / 4.87e9}]
+    variable cycles
+    set window [expr {$stop - ($cycles + 2) / 4.2e9}]
     set text [settings $band $current $vtune $supply]
     append text "save v(xdut.outp) v(xdut.outn) v(lop) v(lon) v(vdd) i(vsupply)\n"
     append text "tran $step $stop 0 $step\n"
     append text "let vd = v(xdut.outp)-v(xdut.outn)\n"
-    if {"freq" in $what} {
-        append text "meas tran tfirst when vd=0 rise=1 td=$settle\n"
-        append text "meas tran tlast when vd=0 rise=21 td=$settle\n"
-        append text "let freq = 20/(tlast-tfirst)\n"
-        append text "print freq\n"
-    }
-    if {"swing" in $what} {
-        append text "meas tran vhigh max vd from=$window to=$stop\n"
-        append text "meas tran vlow min vd from=$window to=$stop\n"
-        append text "let swing = (vhigh-vlow)/2\n"
-        append text "print swing\n"
-    }
+    append text "meas tran tfirst when vd=0 rise=1 td=$window\n"
+    append text "meas tran tlast when vd=0 rise=[expr {$cycles + 1}] td=$window\n"
+    append text "let warped = $cycles/(tlast-tfirst)\n"
+    append text "let freq = tan(pi*warped*$step)/(pi*$step)\n"
+    append text "print freq\n"
+    append text "meas tran vhigh max vd from=tfirst to=tlast\n"
+    append text "meas tran vlow min vd from=tfirst to=tlast\n"
+    append text "let swing = (vhigh-vlow)/2\n"
+    append text "print swing\n"
     if {"lo" in $what} {
         append text "let vlo = v(lop)-v(lon)\n"
-        append text "meas tran lohigh max vlo from=$window to=$stop\n"
-        append text "meas tran lolow min vlo from=$window to=$stop\n"
+        append text "meas tran lohigh max vlo from=tfirst to=tlast\n"
+        append text "meas tran lolow min vlo from=tfirst to=tlast\n"
         append text "let lo = (lohigh-lolow)/2\n"
         append text "print lo\n"
     }
     if {"power" in $what} {
         append text "let supplypower = -v(vdd)*i(vsupply)\n"
-        append text "meas tran poweravg avg supplypower from=$window to=$stop\n"
+        append text "meas tran poweravg avg supplypower from=tfirst to=tlast\n"
         append text "let power = poweravg\n"
         append text "print power\n"
     }
@@ -224,7 +230,7 @@ proc ::bench::run_points {name points what} {
     incr point_count [llength $points]
     set result {}
     foreach quantity {freq swing lo power} {
-        if {$quantity in $what} {
+        if {$quantity in [list freq swing {*}$what]} {
             dict set result $quantity [::spice::take $text $quantity [llength $points]]
         }
     }
@@ -238,42 +244,91 @@ proc ::bench::write_file {path text} {
     return $path
 }
 
-# Trim callbacks
-proc ::bench::frequencies {current points} {
+# Trim callback: frequency and swing of each {band vtune} at one code
+proc ::bench::measure {current points} {
     variable decks
     set list {}
     foreach point $points {
         lassign $point band vtune
         lappend list [list $band $current $vtune]
     }
-    set found [dict get [run_points "freq[expr {$decks + 1}]" $list freq] freq]
-    foreach point $list value $found {
-        log "freq band [lindex $point 0] code $current vtune [lindex $point 2]: [format %.6g $value] Hz"
+    set found [run_points "point[expr {$decks + 1}]" $list {}]
+    set result {}
+    foreach point $list freq [dict get $found freq] swing [dict get $found swing] {
+        log [format "point band %d code %d vtune %s: %.6g Hz, %.4g V" {*}$point $freq $swing]
+        lappend result [list $freq $swing]
     }
-    return $found
+    return $result
 }
 
-proc ::bench::swings {band current vtunes} {
-    variable decks
-    set list {}
-    foreach vtune $vtunes {
-        lappend list [list $band $current $vtune]
-    }
-    set found [dict get [run_points "swing[expr {$decks + 1}]" $list swing] swing]
-    foreach vtune $vtunes value $found {
-        log "swing band $band code $current vtune $vtune: [format %.4g $value] V"
-    }
-    return $found
+proc ::bench::frequencies {current points} {
+    return [lmap pair [measure $current $points] {lindex $pair 0}]
 }
 
 proc ::bench::trim {} {
     package require vco_trim
-    set result [::trim::search ::bench::frequencies ::bench::swings]
+    set result [::trim::search ::bench::measure]
     foreach line [dict get $result steps] {
         log "trim: $line"
     }
-    log "trim: band [dict get $result band] current [dict get $result current] window [dict get $result vlow] to [dict get $result vhigh] V"
+    log "trim: band [dict get $result band] current [dict get $result current] window [dict get $result vlow] to [dict get $result vhigh] V, [dict get $result points] points"
     return $result
+}
+
+# A point the search already measured, or empty
+proc ::bench::known {trim current band vtune} {
+    foreach entry [dict get $trim measured] {
+        lassign $entry code which voltage freq swing
+        if {$code == $current && $which == $band && abs($voltage - $vtune) < 1e-6} {
+            return [list $freq $swing]
+        }
+    }
+    return {}
+}
+
+# The top level with the tank coil taken out and 1 H chokes for the drains'
+# DC. With the tail off, the DAC's mirror gates go to ground instead of vbn.
+proc ::bench::circuit_without_coil {tail} {
+    set handle [open [file join $::bench::root cells vco.spice]]
+    set text [read $handle]
+    close $handle
+    set kept {}
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*(\.subckt|\.ends|xtank\s)} $line]} {
+            continue
+        }
+        if {$tail eq "off" && [regexp -nocase {^\s*xdac\s} $line]} {
+            if {![regsub -nocase {^(\s*xdac\s+\S+\s+)vbn\s} $line {\1vss } line]} {
+                error "negres: the DAC instance has no vbn pin where expected: $line"
+            }
+        }
+        lappend kept $line
+    }
+    return "[join $kept \n]\nVground vss 0 0\n* DC feed in place of the tank coil\nLfeedp vdd outp 1\nLfeedn vdd outn 1\n"
+}
+
+proc ::bench::across {name codes tail} {
+    set dir [file join $::env(SIGNOFF_DIR) runs]
+    set includes [list $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST)]
+    set text [string map {"Xdut vdd 0 iref vtune band0 band1 band2 cur0 cur1 cur2 cur3 lop lon vco" ""} [::bench::fixture dc $codes]]
+    set netlist [::bench::write_file [file join $dir $name.cir] "$text\n[::bench::circuit_without_coil $tail]"]
+    ::bench::incr_points
+    return [::negres::impedance $netlist outp outn -include $includes -dir $dir -name $name]
+}
+
+proc ::bench::conductance {pair} {
+    lassign $pair real imaginary
+    return [expr {$real / ($real * $real + $imaginary * $imaginary)}]
+}
+
+# The tank coil's loss conductance and inductance across the drains at 4.87 GHz
+proc ::bench::coil {} {
+    set dir [file join $::env(SIGNOFF_DIR) runs]
+    set includes [list $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST)]
+    set path [write_file [file join $dir coil.cir] "Xtank outp outn vdd tank_coil\nVdd vdd 0 0\n"]
+    lassign [::negres::impedance $path outp outn -include $includes -dir $dir -name coil] rcoil xcoil
+    set omega [expr {2 * acos(-1) * 4.87e9}]
+    return [list [expr {$rcoil / ($rcoil * $rcoil + $xcoil * $xcoil)}] [expr {$xcoil / $omega}]]
 }
 
 proc ::bench::incr_points {{count 1}} {
@@ -293,7 +348,8 @@ proc ::bench::finish {} {
 
 # Top-level error handling for a bench script
 proc ::bench::main {script} {
-    if {[catch {uplevel #0 $script} message options]} {
+    # a script may end early with return
+    if {[catch {uplevel #0 $script} message options] == 1} {
         puts stderr "bench failed: $message"
         catch {::bench::log "bench failed: $message\n[dict get $options -errorinfo]"}
         exit 1

@@ -53,14 +53,16 @@ XMbuf nbuf vbuf vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 p
 XRb vdd vbias vss sky130_fd_pr__res_high_po w=0.35 l=20
 XCb vbias vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
-* varactor ladder, 50 uA
+* varactor ladder, 0.5 mA
 * Each resistor sets one step: R0 sets vvar0 and R1, R2 the 0.25 V steps above it.
-XMPv pdv vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=0.5 nf=10 ad=11.6 as=13.92 pd=82.9 ps=99.48
-XMPcv vvar2 vcp pdv vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=1 nf=10 ad=11.6 as=13.92 pd=82.9 ps=99.48
-XR2 vvar2 vvar1 vss sky130_fd_pr__res_high_po w=1 l=14.7
-XR1 vvar1 vvar0 vss sky130_fd_pr__res_high_po w=1 l=14.7
-XR0 vvar0 vss vss sky130_fd_pr__res_high_po w=1 l=5.2
-* 55 fF each, small so that the ladder settles within 30 ns of the supply edge
+* The taps must take back the charge that the sections' block capacitors pass on
+* when the sources' DC rises with the swing. At 50 uA the 25 kohm taps held the
+* tuning 30 MHz off for over 100 ns; at 0.5 mA the taps are under 1.3 kohm.
+XMPv pdv vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=800 l=0.5 nf=100 ad=116 as=117.16 pd=829 ps=831.32
+XMPcv vvar2 vcp pdv vdd sky130_fd_pr__pfet_01v8_lvt w=800 l=1 nf=100 ad=116 as=117.16 pd=829 ps=831.32
+XR2 vvar2 vvar1 vss sky130_fd_pr__res_high_po w=10 l=14.7
+XR1 vvar1 vvar0 vss sky130_fd_pr__res_high_po w=10 l=14.7
+XR0 vvar0 vss vss sky130_fd_pr__res_high_po w=10 l=5.2
 XCv2 vvar2 vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XCv1 vvar1 vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XCv0 vvar0 vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5

@@ -8,6 +8,15 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 set auto_path [linsert $auto_path 0 [file join $root trim]]
 set loaded [expr {![catch {package require -exact vco_trim 1.0} loadMessage]}]
 
+# The mock chips below step 80 MHz a band from near 5.13 GHz, so the search
+# predicts from that nominal instead of the product's own
+set productSettings {}
+if {$loaded} {
+    set productSettings $::trim::settings
+    dict set ::trim::settings nominal_band0 5.17e9
+    dict set ::trim::settings nominal_band_step 85e6
+}
+
 # Cases that fail today and stay in, by name with the reason
 set listedMisses [dict create]
 
@@ -106,59 +115,64 @@ foreach band {0 1 2 5 6 7} {
 
 # Mock chips
 
-proc chipFreq {drift current points} {
-    lappend ::asked {*}[lmap point $points {list freq $current {*}$point}]
+# Frequency and swing of the chip's signs and size: band code up lowers
+# the frequency, current code up raises it and the swing, and tune voltage
+# up lowers both
+proc chip {f0 codeStep swingBase current points} {
+    lappend ::asked {*}[lmap point $points {list $current {*}$point}]
     lmap point $points {
         lassign $point band vtune
-        expr {5.148e9 - 80e6 * $band + $drift * (8 - $current) + 312.5e6 * ($vtune - 0.6)}
+        list [expr {$f0 - 80e6 * $band + $codeStep * ($current - 8) - 312.5e6 * ($vtune - 0.6)}] \
+            [expr {$swingBase + 0.05 * $current - 0.35 * ($vtune - 0.6)}]
     }
 }
 
-proc chipSwing {base slope band current vtunes} {
-    lappend ::asked {*}[lmap vtune $vtunes {list swing $band $current $vtune}]
-    lmap vtune $vtunes {expr {$base + 0.05 * $current - $slope * $vtune}}
-}
-
-proc flatFreq {current points} {
-    lappend ::asked {*}[lmap point $points {list freq $current {*}$point}]
-    lmap point $points {
-        lassign $point band vtune
-        expr {5.06e9 - 80e6 * $band + 312.5e6 * ($vtune - 0.6)}
-    }
-}
-
-proc weakSwing {band current vtunes} {
-    lmap vtune $vtunes {expr {0.1 + 0.02 * $current}}
-}
+# Typical chip: band 3 locks at 0.66 V at code 8, and code 0 reaches 0.6 V
+set typical {chip 5.12875e9 7e6 0.62}
 
 proc askedTwice {} {
     expr {[llength $::asked] - [llength [lsort -unique $::asked]]}
+}
+
+proc weakChip {current points} {
+    lmap pair [chip 5.12875e9 7e6 0.62 $current $points] {
+        list [lindex $pair 0] [expr {0.1 + 0.02 * $current}]
+    }
 }
 
 proc failingCall {args} {
     error "chip not responding"
 }
 
-proc shortFreq {current points} {
-    lrange [flatFreq $current $points] 1 end
+proc shortChip {current points} {
+    lrange [chip 5.12875e9 7e6 0.62 $current $points] 1 end
 }
 
-proc garbledFreq {current points} {
-    lreplace [flatFreq $current $points] 2 2 abc
+proc alteredChip {index value current points} {
+    set pairs [chip 5.12875e9 7e6 0.62 $current $points]
+    lset pairs 0 $index $value
+    return $pairs
 }
 
-proc shortSwing {band current vtunes} {
-    list 0.7
+proc singleChip {current points} {
+    lmap pair [chip 5.12875e9 7e6 0.62 $current $points] {lindex $pair 0}
 }
 
-proc negativeSwing {band current vtunes} {
-    lmap vtune $vtunes {expr {-0.2}}
+proc unlistedChip {current points} {
+    return "\{4.9e9"
 }
 
-proc bentFreq {current points} {
+proc bentChip {current points} {
     lmap point $points {
         lassign $point band vtune
-        expr {5.06e9 - 80e6 * $band + 312.5e6 * abs($vtune - 0.6)}
+        list [expr {5.06e9 - 80e6 * $band + 312.5e6 * abs($vtune - 0.6)}] 0.7
+    }
+}
+
+proc risingBandChip {current points} {
+    lmap point $points {
+        lassign $point band vtune
+        list [expr {4.6e9 + 80e6 * $band - 312.5e6 * ($vtune - 0.6)}] 0.7
     }
 }
 
@@ -173,6 +187,12 @@ case trim-setting-1 {constants} -body {
         ::trim::setting $name
     }
 } -match near -result {4.87e9 4.84e9 4.90e9 0.6 0.2 1.0 0.6 0 7 0 15 8}
+
+case trim-setting-3 {nominal chip and search settings of the product} -body {
+    lmap name {nominal_band0 nominal_band_step nominal_code_step nominal_current tune_resolution window_move} {
+        dict get $productSettings $name
+    }
+} -match near -result {5.06e9 69e6 7e6 1 1e-4 0.02}
 
 case trim-setting-2 {unknown constant} -body {
     ::trim::setting gain
@@ -299,59 +319,141 @@ case trim-current-4 {code below missing} -body {
 
 # Search on a mock chip
 
-case trim-search-1 {band moves after the current trim} -setup {
+case trim-search-1 {typical chip} -setup {
     set asked {}
 } -body {
-    set result [::trim::search {chipFreq 3e6} {chipSwing 0.69 0.35}]
-    list {*}[dict values [dict remove $result steps]] [llength [dict get $result steps]]
-} -match near -result {4 4 0.5904 0.7824 36 10 4}
+    set result [::trim::search $typical]
+    list {*}[dict values [dict remove $result steps measured]] [llength [dict get $result steps]]
+} -match near -result {3 0 0.5768 0.3848 11 5 4}
 
 case trim-search-keys {keys of the result} -setup {
     set asked {}
 } -body {
-    dict keys [::trim::search {chipFreq 3e6} {chipSwing 0.69 0.35}]
-} -result {band current vlow vhigh points calls steps}
+    dict keys [::trim::search $typical]
+} -result {band current vlow vhigh points calls steps measured}
 
 case trim-search-2 {sequence of steps} -setup {
     set asked {}
 } -body {
-    set steps [dict get [::trim::search {chipFreq 3e6} {chipSwing 0.69 0.35}] steps]
-    list [string match "band at current 8:*band 3 locks at 0.478 V*" [lindex $steps 0]] \
-        [string match "current on band 3,*codes 7 pass, 3 pass, 1 fail, 2 fail, code 3*" [lindex $steps 1]] \
-        [string match "band at current 3:*band 4 locks at 0.686 V*" [lindex $steps 2]] \
-        [string match "current on band 4,*codes 3 fail, 4 pass, code 4*" [lindex $steps 3]]
+    set steps [dict get [::trim::search $typical] steps]
+    list [string match "band at current 8: predicted bands 3 4, bracketing bands 3 4 *band 3 locks at 0.660 V (band 4 at 0.404 V)*, 6 points" [lindex $steps 0]] \
+        [string match "current on band 3: codes 1 at 0.599 to 0.407 V pass, 0 at 0.577 to 0.385 V pass, code 0 *, 4 points" [lindex $steps 1]] \
+        [string match "band at current 0: band 3 moved -56.0 MHz, band 3 locks at 0.481 V (band 2 at 0.737 V), band 3 holds, 1 point" [lindex $steps 2]] \
+        [string match "window of band 3: 0.577 to 0.385 V, code 0 kept *, 0 points" [lindex $steps 3]]
 } -result {1 1 1 1}
 
-case trim-search-3 {no point asked twice} -setup {
+case trim-search-3 {no point asked twice, about 12 points} -setup {
     set asked {}
 } -body {
-    ::trim::search {chipFreq 3e6} {chipSwing 0.69 0.35}
-    list [llength $asked] [askedTwice] [llength [lsearch -all -index 0 $asked freq]]
-} -result {36 0 24}
+    set result [::trim::search $typical]
+    list [llength $asked] [askedTwice] [dict get $result points] \
+        [expr {[lmap entry [dict get $result measured] {lrange $entry 0 2}] eq $asked}]
+} -result {11 0 11 1}
+
+case trim-search-measured {measured points hold what the chip gave} -setup {
+    set asked {}
+} -body {
+    set wrong 0
+    foreach entry [dict get [::trim::search $typical] measured] {
+        lassign $entry current band vtune freq swing
+        set want [lindex [chip 5.12875e9 7e6 0.62 $current [list [list $band $vtune]]] 0]
+        if {abs($freq - [lindex $want 0]) > 1 || abs($swing - [lindex $want 1]) > 1e-12} {
+            incr wrong
+        }
+    }
+    set wrong
+} -result 0
 
 case trim-search-4 {current stays at the start code} -setup {
     set asked {}
 } -body {
-    set result [::trim::search flatFreq {chipSwing 0.21 0}]
-    list {*}[dict values [dict remove $result steps]] [askedTwice]
-} -match near -result {2 8 0.408 0.6 20 6 0}
+    set result [::trim::search {chip 5.12875e9 7e6 0.27}]
+    list {*}[dict values [dict remove $result steps measured]] [askedTwice]
+} -match near -result {3 8 0.756 0.564 18 8 0}
 
 case trim-search-4b {band step at the start code again asks nothing} -setup {
     set asked {}
 } -body {
-    lrange [dict get [::trim::search flatFreq {chipSwing 0.21 0}] steps] end-1 end
-} -match glob -result {{band at current 8:*, 0 points} {band 2 holds at current 8, current kept}}
+    lrange [dict get [::trim::search {chip 5.12875e9 7e6 0.27}] steps] end-1 end
+} -match glob -result {{band at current 8: band 3 moved +0.0 MHz, band 3 holds, 0 points} {window of band 3: 0.756 to 0.564 V, code 8 kept *, 0 points}}
 
-case trim-search-5 {current moves and the band holds} -setup {
+case trim-search-5 {current moves up and the band holds} -setup {
     set asked {}
 } -body {
-    set result [::trim::search flatFreq {chipSwing 0.46 0}]
-    list {*}[dict values [dict remove $result steps]] [askedTwice]
-} -match near -result {2 3 0.408 0.6 32 8 0}
+    set result [::trim::search {chip 5.12875e9 7e6 0.2}]
+    list {*}[dict values [dict remove $result steps measured]] [askedTwice] \
+        [string match "*band 3 moved +14.0 MHz, band 3 locks at 0.705 V (band 4 at 0.449 V), band 3 holds*" [lindex [dict get $result steps] 2]]
+} -match near -result {3 10 0.8008 0.6088 17 8 0 1}
 
-case trim-search-6 {no current code reaches the swing} -body {
-    ::trim::search flatFreq weakSwing
-} -returnCodes error -match glob -result {*no current code reaches 0.6 V*}
+case trim-search-6 {no current code reaches the swing} -setup {
+    set asked {}
+} -body {
+    ::trim::search weakChip
+} -returnCodes error -match glob -result {*no current code reaches 0.6 V (code 15 gives 0.4 V)*}
+
+case trim-search-7 {predicted pair too low in band code, walk up} -setup {
+    set asked {}
+} -body {
+    set result [::trim::search {chip 5.40e9 7e6 0.62}]
+    list [dict get $result band] [dict get $result current] [askedTwice] \
+        [lsort -unique [lmap point $asked {expr {[lindex $point 0] == 8 && [lindex $point 2] == 0.6 ? [lindex $point 1] : [continue]}}]] \
+        [string match "band at current 8: predicted bands 3 4, bracketing bands 6 7 *, 9 points" [lindex [dict get $result steps] 0]]
+} -result {6 1 0 {3 4 5 6 7} 1}
+
+case trim-search-8 {predicted pair too high in band code, walk down} -setup {
+    set asked {}
+} -body {
+    set result [::trim::search {chip 4.90e9 7e6 0.62}]
+    list [dict get $result band] [dict get $result current] \
+        [string match "band at current 8: predicted bands 3 4, bracketing bands 0 1 *band 0 locks at 0.696 V*" [lindex [dict get $result steps] 0]]
+} -result {0 0 1}
+
+case trim-search-9 {band 0 below the target and band 7 above it end at the end pairs} -setup {
+    set asked {}
+} -body {
+    set low [::trim::search {chip 4.85e9 7e6 0.62}]
+    set high [::trim::search {chip 5.47e9 7e6 0.62}]
+    list [dict get $low band] [string match "*bracketing bands 0 1 *" [lindex [dict get $low steps] 0]] \
+        [string match "band at current 0: band 0 moved -56.0 MHz, band 0 holds, 0 points" [lindex [dict get $low steps] 2]] \
+        [dict get $high band] [string match "*bracketing bands 6 7 *" [lindex [dict get $high steps] 0]]
+} -result {0 1 1 7 1}
+
+case trim-search-10 {code shift moves the choice across a tie} -setup {
+    set asked {}
+} -body {
+    set result [::trim::search {chip 5.150625e9 7e6 0.62}]
+    set steps [dict get $result steps]
+    list {*}[dict values [dict remove $result steps measured]] [askedTwice] \
+        [string match "*band 4 locks at 0.474 V (band 3 at 0.730 V)*" [lindex $steps 0]] \
+        [string match "band at current 0: band 4 moved -56.0 MHz, band 3 locks at 0.551 V (band 4 at 0.295 V), band 3 replaces band 4, 3 points" [lindex $steps 2]] \
+        [string match "current on band 3: *" [lindex $steps 3]]
+} -match near -result {3 0 0.6468 0.4548 15 7 0 1 1 1}
+
+case trim-search-11 {moved window fails a code that passed, so the code above is taken} -setup {
+    set asked {}
+} -body {
+    set result [::trim::search {chip 5.12875e9 3e6 0.57}]
+    list {*}[dict values [dict remove $result steps measured]] [askedTwice] \
+        [string match "current on band 3: codes 1 at 0.599 to 0.407 V pass, 0 at * fail, code 1 *" [lindex [dict get $result steps] 1]] \
+        [string match "window of band 3: 0.698 to 0.506 V, code 1 retaken at 0.689 to 0.497 V, code 1 fails *, code 2 retaken at 0.698 to 0.506 V, code 2 kept *, 4 points" [lindex [dict get $result steps] end]]
+} -match near -result {3 2 0.6984 0.5064 15 7 0 1 1}
+
+case trim-search-12 {band that loses the window at the trimmed code} -setup {
+    set asked {}
+} -body {
+    list [catch {::trim::search {chip 4.80e9 7e6 0.62}} message] $message \
+        [expr {[list 0 0 0.2] in [lmap point $asked {lrange $point 0 2}]}] [askedTwice]
+} -match glob -result {1 {*band 0 does not reach 4.9 GHz inside its tune range at current code 0 (0.1008 V by extrapolation)} 1 0}
+
+case trim-search-13 {window check bounded by a count} -setup {
+    set asked {}
+    set saved $::trim::settings
+    dict set ::trim::settings rounds 2
+} -body {
+    ::trim::search {chip 5.12875e9 3e6 0.57}
+} -cleanup {
+    set ::trim::settings $saved
+} -returnCodes error -match glob -result {*the window of band 3 did not settle in 2 rounds*}
 
 # Bad tables
 
@@ -472,33 +574,49 @@ case trim-error-28 {no measured code reaches 0.6 V and code 15 missing} -body {
 
 # Bad callbacks
 
-case trim-error-29 {frequency callback short of values} -body {
-    ::trim::search shortFreq {chipSwing 0.21 0}
-} -returnCodes error -match glob -result {*frequency callback returned 7 values for 8 points at current code 8*}
+case trim-error-29 {callback short of values} -body {
+    ::trim::search shortChip
+} -returnCodes error -match glob -result {*measure callback returned 1 values for 2 points at current code 8*}
 
-case trim-error-30 {frequency callback raises} -body {
-    ::trim::search failingCall {chipSwing 0.21 0}
-} -returnCodes error -match glob -result {*frequency callback failed at current code 8: chip not responding*}
+case trim-error-30 {callback raises} -body {
+    ::trim::search failingCall
+} -returnCodes error -match glob -result {*measure callback failed at current code 8: chip not responding*}
 
-case trim-error-31 {frequency callback garbled} -body {
-    ::trim::search garbledFreq {chipSwing 0.21 0}
-} -returnCodes error -match glob -result {*callback at current code 8, band 2, 0.6 V, frequency 'abc' is not a number*}
+case trim-error-31 {frequency garbled} -body {
+    ::trim::search {alteredChip 0 abc}
+} -returnCodes error -match glob -result {*callback at current code 8, band 3, 0.6 V, frequency 'abc' is not a number*}
 
-case trim-error-32 {swing callback short of values} -body {
-    ::trim::search flatFreq shortSwing
-} -returnCodes error -match glob -result {*swing callback returned 1 values for 2 points at band 2, current code 7*}
+case trim-error-32 {swing garbled} -body {
+    ::trim::search {alteredChip 1 abc}
+} -returnCodes error -match glob -result {*callback at current code 8, band 3, 0.6 V, swing 'abc' is not a number*}
 
-case trim-error-33 {swing callback raises} -body {
-    ::trim::search flatFreq failingCall
-} -returnCodes error -match glob -result {*swing callback failed at band 2, current code 7: chip not responding*}
+case trim-error-33 {negative swing} -body {
+    ::trim::search {alteredChip 1 -0.2}
+} -returnCodes error -match glob -result {*callback at current code 8, band 3, 0.6 V, swing -0.2 V is negative*}
 
-case trim-error-34 {swing callback negative} -body {
-    ::trim::search flatFreq negativeSwing
-} -returnCodes error -match glob -result {*callback at band 2, current code 7, 0.408* V, swing -0.2 V is negative*}
+case trim-error-34 {single values instead of pairs} -body {
+    ::trim::search singleChip
+} -returnCodes error -match glob -result {*callback at current code 8, band 3, 0.6 V, returned '4888750000.0', not a pair {frequency swing}*}
 
 case trim-error-35 {chip that is not monotonic in tune voltage} -body {
-    ::trim::search bentFreq {chipSwing 0.21 0}
+    ::trim::search bentChip
 } -returnCodes error -match glob -result {*band 2 frequency is not strictly monotonic in tune voltage*}
+
+case trim-error-36 {swing not finite} -body {
+    ::trim::search {alteredChip 1 Inf}
+} -returnCodes error -match glob -result {*callback at current code 8, band 3, 0.6 V, swing 'Inf' is not finite*}
+
+case trim-error-37 {zero frequency} -body {
+    ::trim::search {alteredChip 0 0}
+} -returnCodes error -match glob -result {*callback at current code 8, band 3, 0.6 V, frequency 0 Hz is not positive*}
+
+case trim-error-38 {callback returns no list} -body {
+    ::trim::search unlistedChip
+} -returnCodes error -match glob -result {*measure callback returned no list at current code 8*}
+
+case trim-error-39 {frequency rising with band code} -body {
+    ::trim::search risingBandChip
+} -returnCodes error -match glob -result {*band 4 runs at 4.92 GHz at 0.6 V, not below band 3 at 4.84 GHz*}
 
 # Wrong scale or sign
 
@@ -519,10 +637,12 @@ case trim-scale-4 {negative frequencies} -body {
 } -returnCodes error -match glob -result {*band 0 at 0.2 V frequency -4935000000.0 Hz is not positive*}
 
 case trim-scale-5 {mock chip in MHz} -body {
-    ::trim::search {scaledFreq 1e-6} {chipSwing 0.69 0.35}
+    ::trim::search {scaledChip 1e-6}
 } -setup {
-    proc scaledFreq {factor current points} {
-        lmap value [chipFreq 3e6 $current $points] {expr {$value * $factor}}
+    proc scaledChip {factor current points} {
+        lmap pair [chip 5.12875e9 7e6 0.62 $current $points] {
+            list [expr {[lindex $pair 0] * $factor}] [lindex $pair 1]
+        }
     }
 } -returnCodes error -match glob -result {*no band reaches 4.87 GHz*}
 
