@@ -1,8 +1,9 @@
 # Hybrid balanced LC VCO, SKY130
 SIGNOFF_CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(SIGNOFF_CONFIGS))
+PYTHON_EXE ?= python3
 
-.PHONY: all check unit test signoff run accuracy clean
+.PHONY: all check unit taps test signoff run accuracy clean
 
 all: check
 
@@ -13,19 +14,87 @@ check:
 unit:
 	tclsh tests/trim.test
 	tclsh tests/negres.test
+	$(PYTHON_EXE) tests/tap_contacts_test.py
+
+# Stands in for Magic's licon.16, which flags every varactor finger of the kit's
+# generator as an uncontacted tap (signoff/pending)
+taps: layout
+	$(PYTHON_EXE) tests/tap_contacts.py build/layout/vco_core.gds:vco_core build/layout/band_bank.gds:band_bank
 
 signoff:
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
-test: check unit signoff
+test: check unit taps signoff
 
 # the LO bench at typical
 run:
 	signoff sim signoff/vco.toml lo --corner tt
 
-# halving the step of one frequency point
+# step and length check of the frequency points at typical
 accuracy:
 	signoff sim signoff/vco.toml accuracy --corner tt
+
+# drawn blocks, from their Magic scripts
+.PHONY: layout layout-png
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/band_bank.gds build/layout/vco_core.gds
+
+# Magic leaves a failing script with status 0, so the GDS itself is checked.
+build/layout/%.gds: layout/%.tcl
+	mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/$*.log 2>&1
+	test -s $@ || { grep -i error build/layout/$*.log; exit 1; }
+
+build/layout/vco_core.gds: layout/varactor_section.tcl
+
+# Capacitance-only extraction of the drawn blocks for the whole circuit, with
+# parallel fingers merged into m
+EXTRACTED := build/extracted/vco_core.merged.spice build/extracted/band_bank.merged.spice
+.PHONY: extracted
+extracted: $(EXTRACTED)
+
+build/extracted/%.merged.spice: build/layout/%.gds layout/merge_parallel.tcl
+	signoff extract signoff/$*.toml $*
+	tclsh layout/merge_parallel.tcl build/extracted/$*.spice > $@.tmp
+	mv $@.tmp $@
+
+signoff: layout extracted
+
+layout-png: build/layout/band_bank.gds build/layout/vco_core.gds
+	$(PYTHON_EXE) layout/png.py band_bank
+	$(PYTHON_EXE) layout/png.py vco_core
+
+# Crossings of the ranges, outside CI. Each block's shortest bench runs once at
+# each crossing, two runs at a time, and the band bench under mismatch last
+# on both cores. doc/crossings.rst is written from the run folders.
+.PHONY: crossings crossing-runs
+CROSSING_CORNERS := ss_cold ff_hot_low ss_rc_low ff_rc_high
+CROSSING_RUNS := $(foreach corner,$(CROSSING_CORNERS),vco_core.vco_core_negres.$(corner) \
+	band_bank.band_bank_step.$(corner) vco.negres.$(corner) vco.power.$(corner) vco.lo.$(corner)) \
+	vco.bias_ramp.ss_cold vco.bias_ramp.ff_hot_low
+CROSSING_SAMPLES ?= 0
+CROSSING_CORES ?= 1
+crossing_part = $(word $(1),$(subst ., ,$*))
+
+crossings: build/layout/vco_core.gds build/layout/band_bank.gds $(EXTRACTED)
+	rm -rf build/crossings
+	$(MAKE) -j 2 crossing-runs
+	$(MAKE) build/crossings/vco.band.ss_cold/status CROSSING_SAMPLES=8 CROSSING_CORES=2
+	tclsh crossings/report.tcl build/crossings doc/crossings.rst $(CROSSING_RUNS) vco.band.ss_cold
+
+crossing-runs: $(CROSSING_RUNS:%=build/crossings/%/status)
+
+# A run that fails or misses a row still writes its status, so that every
+# other run goes on and the report can list it.
+build/crossings/%/status:
+	mkdir -p $(@D)
+	echo $(CROSSING_SAMPLES) > $(@D)/samples
+	/usr/bin/time -f '%e %U %S' -o $(@D)/time \
+	  signoff sim crossings/$(call crossing_part,1).toml $(call crossing_part,2) \
+	  --corner $(call crossing_part,3) --samples $(CROSSING_SAMPLES) -j $(CROSSING_CORES) \
+	  --out $(@D)/sim > $(@D)/sim.log 2>&1; echo $$? > $@
 
 clean:
 	rm -rf build spec

@@ -19,8 +19,6 @@ Cwsrcp srcp vss 4f
 Cwsrcn srcn vss 4f
 * tail, from the coils' common point to the DAC
 Cwtail tail vss 8f
-* tune net, both halves of the core
-Cwtune vtune vss 5f
 * bias nets, core gate feed and varactor ladder
 Cwvbias vbias vss 3f
 Cwvvar0 vvar0 vss 3f

@@ -21,16 +21,16 @@ that covers it. "Not yet" names the stage that will cover it.
        margin near 1.
      - serious
      - 2.5 nH a side. Varactor fingers at the shortest length (Q 5 to 8 at
-       tt). n = C1/(C1+C2) near 1/2, with the gate drive k near 0.8 from a
-       0.15 pF Cc. The negres bench reads the net negative conductance
-       across the drains with the tank coil taken out and every other load in
-       place, so every loss but the coil's is already subtracted, and holds
-       it against the coil's own loss.
+       tt). A 48 um pair, C1 of 0.22 pF against the sections, so n is small,
+       and the gate drive k near 0.8 from a 0.26 pF Cc. The negres bench
+       reads the gross negative conductance across the drains over the
+       total tank loss (item R3-3).
      - negres bench at every corner: codes 0, 8 and 15, tune 0.2, 0.6 and
        1.0 V, bands 0 and 7. Rows negres_margin_mid (3 or more at code 8,
        0.6 V) and negres_margin_low (1.5 or more at code 0, the lowest code
-       the trim can pick, worst tune). The comparison of the start-up
-       envelope with negres is not yet made (second stage).
+       the trim can pick, worst tune). negres_margin_mid misses at ss_hot
+       and ss_cold and is pending (doc/attempts). The comparison of the
+       start-up envelope with negres is not yet made.
    * - DR2
      - Tuning curve lopsided about 0.6 V at the process corners, because the
        varactor's C-V moves by about 0.11 V at ss and ff.
@@ -46,14 +46,15 @@ that covers it. "Not yet" names the stage that will cover it.
      - Band coverage short at cap high and cap low, since MIM edge and area
        both move.
      - serious
-     - The MIM share of the tank is set by the 2.5 nH coil, and the bank
-       spans 5.17 to 4.57 GHz at tt, code 8 and 0.6 V (+6.2% to -6.2%,
-       schematic, CI run), 5.01 to 4.37 GHz at ss_hot and 5.29 to 4.75 GHz
-       at ff_cold. Units are
-       3.1 um squares, below the plan's 5 um rule (see item R2-1).
-     - band bench at ss_hot, ss_cold and ff_cold on the schematic. The
-       extracted bank and the model record that moves the grid by a step:
-       not yet (second and third stages).
+     - The MIM share of the tank is set by the 2.5 nH coil. With the core
+       and bank extracted, the bank spans 5.06 to 4.58 GHz at tt, code 8 and
+       0.6 V, 5.08 to 4.51 GHz at ss_cold and 5.06 to 4.65 GHz at ff_cold,
+       and band 0 reaches 5.19 GHz at 0.2 V at ss_cold and band 7 4.57 GHz
+       at 1.0 V at ff_cold (runs made while re-centring the extracted
+       core). Units are 3.1 um squares, below the plan's 5 um rule (see item
+       R2-1).
+     - band bench at every corner on the extracted core. The model record
+       that moves the grid by a step: not yet (third stage).
    * - DR4
      - Band chosen at code 8 while the chip runs at the trimmed code, and
        swing judged at 0.6 V only.
@@ -77,33 +78,99 @@ that covers it. "Not yet" names the stage that will cover it.
      - serious
      - The varactor fault is aimed at the band rows and the band1/band2 swap
        at the model row.
-     - The trim fault is in place and caught by the trim tests. The circuit
-       and layout faults: not yet, listed as pending.
+     - The trim fault is caught by the trim tests, the varactor fault by
+       lo_lock (item R3-6) and the Cc fault by lvs of vco_core. The band
+       swap: not yet (third stage), pending.
    * - DR7
      - CPU time and frequency accuracy of the trim searches.
      - serious
-     - Kicked points of 15 ns, one ngspice process per batch of points,
-       partial band tables, bisection of the current code, 1 ps step.
-     - Halving the step to 0.5 ps moved a frequency point by 0.006%
-       (doc/accuracy.rst). Points and times of each bench are recorded in the
-       README: a trim takes 32 to 36 points and the whole run 975, both over
-       the budget, in 30 minutes on 8 cores.
+     - Kicked points of 50 ns at a 7 ps step with the trapezoidal warp taken
+       out, one ngspice process per batch of points, and the reduced search
+       of item R3-1.
+     - doc/accuracy.rst (step and length at every corner); the README's CPU
+       table from the CI run.
    * - DR8
      - Phase-noise estimate with the bare coil Q.
      - minor
      - The pn bench takes the noise current across the drains from .noise of
        the whole circuit and the tank capacitance from the coil, so no Q is
-       assumed. It does not print a loaded Q yet.
+       assumed. It prints the loaded Q from the passive loss with the tail
+       off.
      - pn bench at every corner (stretch row, an estimate).
    * - R2-1
      - Band steps of 60 MHz can't be made from MIM units of 5 um or more:
        one unit is about 50 fF, about 180 MHz a step.
      - serious
      - Units of 3.1 um (21 fF a side when on, about 16 fF of step with the
-       switch's off capacitance). Steps are 72 to 97 MHz at tt (code 8,
-       0.6 V), so the chosen band needs up to about 80 MHz on each side of
-       its lock point. The chosen bands tune 67 to 155 MHz on each side of
-       0.6 V over the corners (schematic, CI run).
+       switch's off capacitance). Steps are about 69 MHz at tt (code 8,
+       0.6 V, extracted core), so the chosen band needs up to about 65 MHz
+       on each side of its lock point. The band bench prints both sides of
+       0.6 V for the chosen band at every corner.
      - band bench at every corner (both sides of 0.6 V printed). Mismatch
        of the small units: swing_mismatch at ss_hot draws it; a band row
        under mismatch is not yet run.
+   * - R3-1
+     - A run cost 11,830 s of CPU on the schematic alone, about 100 minutes
+       on a 2-core machine before the drawn core, the model and the fault
+       reruns. A trim took 32 to 36 points.
+     - serious
+     - A trim of about 12 points (one point gives frequency and swing, the
+       band step measures the predicted band and its neighbour). Points of
+       26 ns at a 4 ps step with the trapezoidal warp taken out, after the
+       varactor wells were made to settle fast (Rv 3 kohm, 0.5 mA ladder).
+       The extracted fingers are merged back into m before simulation.
+     - The README's CPU table from the CI run. doc/accuracy.rst: step and
+       length check at the corner that settles slowest (accuracy bench).
+   * - R3-2
+     - The pn estimate was taken at band 3 and code 8, where the chip never
+       runs, and read 4 dB better than at the trimmed codes.
+     - serious
+     - The pn bench trims first, estimates at the trimmed codes, and prints
+       the loaded Q and the codes beside the estimate.
+     - pn bench at every corner (stretch row, printed as it falls).
+   * - R3-3
+     - The margin rows held net conductance over the coil's loss, not the
+       gross conductance over the total loss of DR1.
+     - serious
+     - The negres bench reads the passive loss with the tail off (the DAC's
+       mirror gates on vss) and prints gross over total. With that ratio the
+       core missed 3 at code 8 at ss_hot and ss_cold. A wider pair, a larger
+       Cc and a smaller C1 raised it, but not to 3 without losing the band
+       window (doc/attempts), so negres_margin_mid stays pending.
+     - negres bench at every corner, rows negres_margin_mid and
+       negres_margin_low.
+   * - R3-4
+     - The trim accepted a current code from swings taken at a window that
+       had since moved. The mock chip had both signs wrong.
+     - serious
+     - At the trimmed code the trim measures the chosen band and its
+       neighbour on the side of the shift, the tune ends only if the choice
+       changes, and the window swings again whenever the window moves (an
+       end that moved less than 20 mV keeps its swing).
+       The mock chip falls with tune voltage and rises about 7 MHz a code.
+     - trim tests, with a case where the shift crosses a tie and one where
+       the moved window fails a code that passed before.
+   * - R3-5
+     - A section written with the model's vm can't pass LVS, since netgen
+       adds the widths of the drawn fingers.
+     - serious
+     - Each section is the kit's cap_var_lvt with m (now 30), which LVS
+       reads as that many fingers, in one model evaluation. Its simulated
+       mismatch is a single finger's, because the copies share one draw.
+     - lvs of signoff/vco_core.toml.
+   * - R3-6
+     - Tying one section's tune pin to vss leaves the band rows met, so the
+       planted varactor fault was not caught.
+     - serious
+     - The fault puts the varactor's gate on vss inside the section cell
+       (schematic and drawing alike, so the layout still matches), which
+       stops all six sections. It is aimed at lo_lock.
+     - Fault varactor_to_vss of signoff/vco.toml. In one run of the lo
+       bench at tt on a patched copy, the trim rejected the chip, lo_lock
+       read -20,542 V by extrapolation from band 5, which no longer tunes,
+       and lo_swing was not measured. No other bench was run on the copy.
+   * - R3-7
+     - Cc had its top plate on the drain, against the layout plan.
+     - minor
+     - Cc's gate is its first pin (top plate) in the schematic and drawing.
+     - lvs of signoff/vco_core.toml.

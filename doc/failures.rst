@@ -82,5 +82,84 @@ a 50 uA ladder, about 0.75 pC in all, so vvar0 to vvar2 reach 1% of their
 final value only after 73 to 84 ns (block simulation of the bias block with
 the core's feeds modelled, 1 ns supply edge). The oscillation grows while
 they settle, and the startup bench measures the time to 90% of the final
-amplitude with the whole circuit. Still open: a shorter Rv Cb or a start-up
-boost of the ladder current.
+amplitude with the whole circuit. The ladder current was later raised to
+0.5 mA and Rv cut to 3 kohm for the kicked points (below). The settling after
+a supply step has not been measured again since, and the startup row is met
+(56 ns at ss_cold on the extracted core, startup bench run while designing).
+
+Kicked points still drifted 100 ns after the kick
+-------------------------------------------------
+Once the tank oscillates, the DC of each source node rises by about 0.16 V.
+The block capacitors pass that step onto the varactor wells (vx), which
+then return to their tap through Rv and the 25 kohm ladder with a time
+constant near 40 ns. A 15 ns point read band 3, code 0 at tt about 30 MHz
+(0.6%) above its value at 149 ns. Rv went from 10 to 3 kohm and the ladder
+from 50 uA to 0.5 mA, so each tap is stiff. The same point then read
+4793.6, 4792.9 and 4792.8 MHz at 20, 30 and 40 ns (schematic, tt, 4 ps
+step, runs made while designing), so a 26 ns point sits within about
+0.02% of one twice as long (doc/accuracy.rst). The ladder costs about
+0.55 mW of the power row.
+
+Trapezoidal integration pulled frequencies 0.12% low at 4 ps
+------------------------------------------------------------
+The trapezoidal rule turns a lossless tank of frequency f into one of
+atan(pi f h)/(pi h) at step h, so a 4 ps point read about 0.12% low against
+a 1 ps one. Each point now takes tan() of the measured value back. After that
+correction a 4 ps point sat within 0.0024% of a corrected 1 ps point and a
+2 ps point within 0.0006% (schematic, tt, band 4, code 8, runs made while
+designing).
+
+The trim tests' mock chip could not show a stale window
+-------------------------------------------------------
+With the chip's own signs (tune voltage up lowers the frequency, and the
+code moves it by the nominal 7 MHz a code), a code that passed at the old
+window also passed at the new one in every table we tried, because the
+search predicts the new window from the nominal code step. The case of a
+moved window that fails a code therefore uses a chip whose code step is
+3 MHz, away from the nominal, so that the window moves after the code is
+chosen (tests/trim.test).
+
+The extracted core moved the band plan 10% down
+-----------------------------------------------
+With the drawn core and bank in the whole circuit, band 3 at tt, code 8 and
+0.6 V fell from 4835 MHz on the schematic to 4352 MHz, and no band reached
+4.87 GHz. Taking groups out of the extracted netlist showed where it came
+from: the core's parasitic capacitors alone moved it from 4830 to 4421 MHz
+(MIM fringes from the drain to the source, about 31 fF a side, each source
+net's 32 fF to ground, and 42 fF from each varactor well to ground), and the
+drawn bank another 88 MHz. Device for device, the extracted core read within
+0.1% of the schematic. The fixed part of C2 went, C1 went from 0.47 to
+0.26 pF, each section from 20 to 30 fingers with a 22 um block capacitor, and
+the source coils from 10 to 7 nH, which cancels more of the source side and
+widens the tuning (runs on edited copies of the extracted netlist, tt: 5145
+to 4611 MHz over the bands at 0.6 V, 248 and 194 MHz of tuning on bands 0
+and 7, before the core was drawn again).
+
+Extracted fingers made a point 57 times slower
+----------------------------------------------
+Magic writes each varactor finger and transistor finger as its own
+instance, 120 varactors and 32 transistors in the core. A pair of 5 ns
+points took 203 s with that netlist and 3.5 s with the parallel fingers
+merged into m (tt, one ngspice process each). layout/merge_parallel.tcl merges
+instances whose nets, model and sizes are the same, and the whole circuit
+takes the drawn blocks from that netlist (make extracted).
+
+A 26 ns point was still 0.12% short at ss_cold
+----------------------------------------------
+With the extracted core, the oscillation's rectified charge lifts the
+varactor wells and their ladder taps by about 0.1 V after the kick, and they
+return over about 40 ns. The amplitude had settled within 4 ns, but doubling
+a 26 ns point moved its frequency by 0.12% at ss_cold, band 4, code 8. The
+points now run 50 ns at a 7 ps step, which costs about the same as 26 ns at
+4 ps, and halving or doubling moves them by 0.014% at most
+(doc/accuracy.rst).
+
+The trim asked the same window point twice
+------------------------------------------
+Each time the window moved, the trim measured both ends again, so an end
+that had moved by a tenth of a millivolt was measured a second time. The two
+readings differed by the points' own scatter (about 0.001%), the band's
+curve was then not monotonic, and the trim stopped (pn bench at tt, one
+swing mismatch sample at ss_hot). The window move that counts went from 2 to
+20 mV, about 4 MHz, and only an end without a point within that move is
+measured again.
