@@ -25,7 +25,7 @@ Sub-1V Supply Voltage Operation" (M.-Y. Jeon and K.-T. Kim, Section II).
            |   C2 + varactors, Cc |
          srcp                   srcn
            |                      |
-      source_coil (10 nH)    source_coil
+      source_coil (7 nH)     source_coil
            +---------+------------+
                      | tail
                 current_dac  (6 + code) x 0.2 mA  cur0..3, vbn
@@ -90,22 +90,32 @@ their own unit tests.
 
 ## Use
 
-    make test     # unit tests, then signoff run on every configuration in signoff/
+On a fresh machine with the tools below in place, `.ci/run` installs what
+the flow needs from Debian (tcl, tcllib, make, patch, rsync) and checks that
+ngspice, magic, netgen, klayout's Python module and `signoff` are present.
+Then:
+
+    make test     # unit tests, layouts, extraction, then signoff run on every configuration in signoff/
     make run      # the LO bench at typical: LO swing and lock voltage
 
-`make accuracy` runs the step check of a frequency point (doc/accuracy.rst).
+`make layout` builds the drawn blocks in build/layout from their Magic
+scripts, `make extracted` extracts them for the whole circuit, and
+`make layout-png` draws doc/vco_core_layout.png and doc/band_bank_layout.png.
+`make accuracy` runs the step and length check of the frequency points
+(doc/accuracy.rst), and `make crossings` runs the crossings of the ranges
+outside CI (doc/crossings.rst).
 
 ## Tools
 
 - ngspice 45, with the sky130A PDK under $PDK_ROOT
+- Magic 8.3 and netgen, which `signoff` drives for DRC, LVS and extraction
+- KLayout's Python module ($PYTHON_EXE) for the layout pictures and the tap
+  check
 - tclsh 8.6 with tcllib (tcltest)
 - `signoff`, the sign-off command that judges the benches against the
   specification's limits. Its last line is the verdict, and only
   SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
   is on signoff/pending.
-
-.ci/run installs tcl and tcllib from Debian when they are missing, prints
-signoff/pending and calls `make test`.
 
 ## CPU record
 
