@@ -338,12 +338,29 @@ proc ::bench::incr_points {{count 1}} {
     incr decks
 }
 
+# CPU of this bench and of the ngspice runs it waited for, from the kernel's
+# own count (Linux, 100 ticks a second)
+proc ::bench::cpu_seconds {} {
+    set handle [open /proc/self/stat]
+    set text [read $handle]
+    close $handle
+    set fields [string range $text [expr {[string last ")" $text] + 2}] end]
+    lassign [lrange $fields 11 14] user system children_user children_system
+    foreach value [list $user $system $children_user $children_system] {
+        if {![string is integer -strict $value]} {
+            error "bench: can't read the CPU count from /proc/self/stat"
+        }
+    }
+    return [expr {($user + $system + $children_user + $children_system) / 100.0}]
+}
+
 proc ::bench::finish {} {
     variable point_count
     variable decks
     figure sim_points $point_count
     figure sim_decks $decks
     figure bench_seconds [expr {([clock milliseconds] - $::bench::started) / 1000.0}]
+    figure bench_cpu_seconds [cpu_seconds]
 }
 
 # Top-level error handling for a bench script

@@ -356,8 +356,8 @@ The drawn blocks (vco_core and band_bank) are simulated from their
 extracted layout (capacitance only) wherever the Extracted column of the
 run table names them, and every other block from its schematic. The whole
 circuit takes the same netlists as signoff/vco.toml. Note that a
-varactor section's mismatch is that of a single finger, about 4.5 times too
-large, because the section's 20 fingers share one draw. In the figure
+varactor section's mismatch is that of a single finger, about 5.5 times too
+large, because the section's 30 fingers share one draw. In the figure
 tables, a sample's column follows its corner's nominal column.
 
 A figure is judged against every row that names it, whether that row comes
