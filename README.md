@@ -38,36 +38,44 @@ Sub-1V Supply Voltage Operation" (M.-Y. Jeon and K.-T. Kim, Section II).
 
 ## Results
 
-Figures from the whole `signoff run signoff/vco.toml` of CI (.ci/run on a
-clean clone, 30 minutes on 8 cores). Every figure comes from the schematic:
-no block is drawn yet, so the rows that the specification asks on the
-extracted core are met on the schematic only (signoff/pending). Each
-trimmed bench runs the trim search itself at its own corner and sample.
+Figures from `signoff run` of CI (.ci/run on a clean clone). In the whole
+circuit (signoff/vco.toml) the core and the band bank are their layouts,
+extracted with capacitance only, and every other block is its schematic;
+signoff's own tables call that mix "schematic", because not every block is
+drawn. Each trimmed bench runs the trim search itself at its own corner and
+sample.
 
 | Row | Limit | Worst | Where | Range over corners | Status |
 |---|---|---|---|---|---|
-| band_low, chosen band's lowest frequency | 4840 MHz max | 4768.8 MHz | ss_cold | 4704.3 to 4768.8 | met, schematic |
-| band_high, chosen band's highest frequency | 4900 MHz min | 4939.9 MHz | ss_hot | 4939.9 to 5000.7 | met, schematic |
-| startup, 90% of final swing after a supply step at 1.14 V | 100 ns max | 27.1 ns | ss_cold | 23.6 to 27.1 | met, schematic |
-| swing, tank, trimmed code, ss_hot | 0.6 V min | 0.645 V | ss_hot | | met, schematic |
-| swing_mismatch, 8 fixed-seed samples | 0.6 V min | 0.612 V | ss_hot sample 1 | 0.612 to 0.673 | met, schematic |
-| pushing, 1.14 to 1.26 V | 200 MHz/V max | 79.8 MHz/V | ss_cold | 46.8 to 79.8 | met, schematic |
-| power, code 8, whole macro from the supply | 7 mW max | 5.43 mW | tt | | met, schematic |
-| lo_swing, LO at the divider gates | 0.3 V min | 0.446 V | ff_cold | 0.446 to 0.523 | met, schematic |
-| lo_lock, tune voltage at 4.87 GHz | 0.4 to 0.8 V | 0.479 V | tt | | met, schematic |
+| band_low, chosen band's lowest frequency | 4840 MHz max | 4816.9 MHz | ff_cold | 4721.1 to 4816.9 | met, extracted core and bank |
+| band_high, chosen band's highest frequency | 4900 MHz min | 4934.1 MHz | ss_cold | 4934.1 to 5022.4 | met, extracted core and bank |
+| startup, 90% of final swing after a supply step at 1.14 V | 100 ns max | 56.5 ns | ss_cold | 44.5 to 56.5 | met, extracted core and bank |
+| swing, tank, trimmed code, ss_hot | 0.6 V min | 0.659 V | ss_hot | | met, extracted core and bank |
+| swing_mismatch, 8 fixed-seed samples | 0.6 V min | 0.624 V | ss_hot sample 1 | 0.624 to 0.691 | met, extracted core and bank |
+| pushing, 1.14 to 1.26 V | 200 MHz/V max | 63.0 MHz/V | ss_cold | 38.0 to 63.0 | met, extracted core and bank |
+| power, code 8, whole macro from the supply | 7 mW max | 5.96 mW | tt | | met, extracted core and bank |
+| lo_swing, LO at the divider gates | 0.3 V min | 0.452 V | ff_cold | 0.452 to 0.519 | met, extracted core and bank |
+| lo_lock, tune voltage at 4.87 GHz | 0.4 to 0.8 V | 0.690 V | tt | | met, extracted core and bank |
 | model, model against transistors | 1% max | | | | not built (pending) |
-| phase_noise (stretch), estimate from .noise | -110 dBc/Hz max | -111.6 dBc/Hz | ss_hot | -115.5 to -111.6 | met, schematic, estimate |
-| negres_margin_mid, code 8, 0.6 V | 3 min | 3.25 | ss_hot | 3.25 to 5.16 | met, schematic |
-| negres_margin_low, code 0, worst tune | 1.5 min | 2.09 | ss_hot | 2.09 to 3.56 | met, schematic |
+| phase_noise (stretch), estimate from .noise | -110 dBc/Hz max | -106.8 dBc/Hz | ss_hot | -110.3 to -106.8 | missed, stretch, estimate |
+| negres_margin_mid, code 8, 0.6 V | 3 min | 2.30 | ss_hot | 2.30 to 4.34 | missed, pending (doc/attempts) |
+| negres_margin_low, code 0, worst tune | 1.5 min | 1.67 | ss_hot | 1.67 to 2.95 | met, extracted core and bank |
+| gross_negres (vco_core alone), code-8 tail | 2.8 mS min | 3.05 mS | ss_hot | 3.05 to 3.62 | met, extracted core |
+| binary_step (band_bank alone), bits 1 and 2 over 2 and 4 times bit 0 | 0.95 to 1.15 | 1.044 | ff_cold | 1.035 to 1.044 | met, extracted bank |
 
 The power figure is the whole macro from the supply, bias block included,
 so it bounds the core plus buffer power from above. The negres margins are
-the net negative conductance across the drains (tank coil taken out, every
-other load in place, small-signal AC at 4.87 GHz) over the tank coil's own
-loss (0.647 mS differential). The phase noise is a Leeson-type estimate: the
-noise current across the drains comes from .noise at the operating point,
-and ngspice has no periodic noise analysis. The verdict of the run is
-SIGNOFF OPEN, with the model row as the open item.
+the gross negative conductance across the drains over the total tank loss
+(tank coil taken out, every other load in place, small-signal AC at
+4.87 GHz, the passive loss read with the tail current off). The phase noise
+is a Leeson-type estimate: the noise current across the drains comes from
+.noise at the operating point, and ngspice has no periodic noise analysis.
+A varactor section's simulated mismatch is that of a single finger, about
+5.5 times too large, because its 30 fingers are one instance with m.
+The verdicts are SIGNOFF OPEN for vco (the model row and
+negres_margin_mid) and vco_core (Magic's licon.16 on the kit's varactor, a
+tool item), and SIGNOFF PASS for band_bank. The drawn blocks are shown in
+doc/vco_core_layout.png and doc/band_bank_layout.png.
 
 ## Blocks
 
@@ -119,24 +127,27 @@ outside CI (doc/crossings.rst).
 
 ## CPU record
 
-Counted in the CI run above (one ngspice process per batch of points, one
-thread each, eight benches at a time). A point is one kicked-tank transient
-of 15 ns, or one AC or noise solution in negres and pn.
+From the final CI run (.ci/run on a clean clone). Each bench prints its own
+CPU seconds (bench_cpu_seconds, its own and its ngspice runs' user and system
+time from the kernel). A point is one kicked-tank transient of 50 ns at 7 ps,
+or one AC or noise solution in negres and pn. A trim search took 13 to 20
+points (band bench, four corners).
 
-| Bench | Runs | Points | CPU time | Longest run |
+| Bench | Runs | Points | CPU | Longest run |
 |---|---|---|---|---|
-| band | 4 | 160 | 2174 s | 582 s |
-| startup | 4 | 132 (plus one 120 ns start-up transient a run) | 2165 s | 582 s |
-| swing (with 8 mismatch samples) | 9 | 306 | 3797 s | 428 s |
-| pushing | 4 | 144 | 1705 s | 468 s |
-| power | 1 | 13 | 151 s | 151 s |
-| lo | 4 | 144 | 1755 s | 477 s |
-| negres | 4 | 72 | 31 s | 9 s |
-| pn | 4 | 4 | 51 s | 14 s |
-| whole run | 34 | 975 | 11830 s | 30 min wall |
+| band | 4 | 85 | 654 s | 194 s |
+| startup | 4 | 74 (plus one 80 ns start-up transient a run) | 662 s | 185 s |
+| swing (with 8 mismatch samples) | 9 | 179 | 1313 s | 166 s |
+| pushing | 4 | 77 | 568 s | 167 s |
+| power | 1 | 7 | 53 s | 53 s |
+| lo | 4 | 69 | 522 s | 154 s |
+| negres | 4 | 96 | 47 s | 12 s |
+| pn | 4 | 75 | 524 s | 160 s |
+| fault varactor_to_vss (lo at tt) | 1 | 24 | 163 s | 163 s |
+| benches and faults | 35 | 686 | 4507 s | |
 
-The budget was 20 points a trim and 900 points a whole sign-off. Both are
-missed: a full trim search takes 32 to 36 points, because every band step
-measures all eight bands at 0.6 V and the band step runs twice at two
-current codes, and the whole run takes 975 points. The wall time (30
-minutes) meets the CI aim.
+The whole of .ci/run (Debian check, unit tests, layouts, extraction, the
+three configurations with their faults) took 4,560 s of user and system CPU
+and 16 minutes of wall time on 8 cores, with other work running on the
+machine. On a 2-core machine that is about 40 minutes, inside the 120-minute
+limit and the 5,000 s budget of the architecture.
