@@ -27,11 +27,11 @@ signoff:
 test: check unit taps signoff
 
 # the LO bench at typical
-run:
+run: extracted model
 	signoff sim signoff/vco.toml lo --corner tt
 
 # step and length check of the frequency points at typical
-accuracy:
+accuracy: extracted model
 	signoff sim signoff/vco.toml accuracy --corner tt
 
 # drawn blocks, from their Magic scripts
@@ -60,7 +60,15 @@ build/extracted/%.merged.spice: build/layout/%.gds layout/merge_parallel.tcl
 	tclsh layout/merge_parallel.tcl build/extracted/$*.spice > $@.tmp
 	mv $@.tmp $@
 
-signoff: layout extracted
+signoff: layout extracted model
+
+# Verilog-A model of the tank, for the model bench
+.PHONY: model
+model: build/model/vco_tank.osdi
+
+build/model/vco_tank.osdi: model/vco_tank.va
+	mkdir -p build/model
+	openvaf $< -o $@
 
 layout-png: build/layout/band_bank.gds build/layout/vco_core.gds
 	$(PYTHON_EXE) layout/png.py band_bank
@@ -78,7 +86,7 @@ CROSSING_SAMPLES ?= 0
 CROSSING_CORES ?= 1
 crossing_part = $(word $(1),$(subst ., ,$*))
 
-crossings: build/layout/vco_core.gds build/layout/band_bank.gds $(EXTRACTED)
+crossings: extracted model $(EXTRACTED)
 	rm -rf build/crossings
 	$(MAKE) -j 2 crossing-runs
 	$(MAKE) build/crossings/vco.band.ss_cold/status CROSSING_SAMPLES=8 CROSSING_CORES=2
@@ -95,6 +103,38 @@ build/crossings/%/status:
 	  signoff sim crossings/$(call crossing_part,1).toml $(call crossing_part,2) \
 	  --corner $(call crossing_part,3) --samples $(CROSSING_SAMPLES) -j $(CROSSING_CORES) \
 	  --out $(@D)/sim > $(@D)/sim.log 2>&1; echo $$? > $@
+
+# Datasheet plots at tt from the data benches on the whole circuit, outside CI
+.PHONY: plots plot-tools
+PLOTS := doc/tuning_tt.png doc/startup_tt.png doc/lo_tt.png
+PLOT_SOURCES := benches/vco_bench.tcl trim/trim.tcl lib/spice.tcl $(wildcard cells/*.spice) $(EXTRACTED) build/model/vco_tank.osdi
+PLOT_AT_startup_wave := --at vdd=1.14
+PLOT_CASE_startup_wave := tt_vdd_1.14
+plot_dir = build/plots/$(1)/spec/$(1)/$(or $(PLOT_CASE_$(1)),tt)
+
+plots: layout-png $(PLOTS)
+	@for png in $(PLOTS) doc/vco_core_layout.png doc/band_bank_layout.png; do \
+	  size=$$(stat -c %s $$png) || exit 1; \
+	  echo "$$png: $$((size / 1024)) kB"; \
+	  test $$size -lt 153600 || { echo "$$png is over 150 kB"; exit 1; }; \
+	done
+
+plot-tools:
+	command -v gnuplot > /dev/null || { apt-get update && DEBIAN_FRONTEND=noninteractive apt-get install -y --no-install-recommends gnuplot-nox; }
+
+# signoff sim empties the folder first, so the stamp is written after it
+build/plots/%/done: benches/%.tcl $(PLOT_SOURCES)
+	signoff sim signoff/vco.toml $* --corner tt $(PLOT_AT_$*) -j 1 --out $(@D)
+	touch $@
+
+doc/tuning_tt.png: plots/tuning.gp build/plots/curves/done | plot-tools
+	gnuplot -e "data='$(call plot_dir,curves)/curves.dat'; output='$@'" plots/tuning.gp
+
+doc/startup_tt.png: plots/startup.gp build/plots/startup_wave/done | plot-tools
+	gnuplot -e "data='$(call plot_dir,startup_wave)/startup.dat'; marks='$(call plot_dir,startup_wave)/startup_marks.dat'; output='$@'" plots/startup.gp
+
+doc/lo_tt.png: plots/lo.gp build/plots/lo_wave/done | plot-tools
+	gnuplot -e "data='$(call plot_dir,lo_wave)/lo.dat'; output='$@'" plots/lo.gp
 
 clean:
 	rm -rf build spec

@@ -70,17 +70,22 @@ that covers it. "Not yet" names the stage that will cover it.
      - Model parameters leave out the fixed capacitors and device
        capacitances.
      - serious
-     - Every capacitance is to come from block simulations at the same
-       corner.
-     - not yet (third stage); the model row is pending.
+     - The model bench takes every parameter from block simulations at the
+       same corner: the bias block, the coils, the current DAC, the extracted
+       core without coils (admittance matrix, drain current grid and charge
+       fit), the bank per code and the buffer with its load. Nothing comes
+       from the whole circuit.
+     - model row at every corner; the band-swap fault (item DR6).
    * - DR6
      - Planted faults aimed at rows they can't fail.
      - serious
      - The varactor fault is aimed at the band rows and the band1/band2 swap
        at the model row.
      - The trim fault is caught by the trim tests, the varactor fault by
-       lo_lock (item R3-6) and the Cc fault by lvs of vco_core. The band
-       swap: not yet (third stage), pending.
+       lo_lock (item R3-6), the Cc fault by lvs of vco_core and the band
+       swap by the model row. At tt the swap read 3.65% on band 2, 3.59%,
+       2.25% and 2.22% on bands 3 to 5, and left bands 0, 1, 6 and 7 at
+       their clean error (model bench on a patched copy).
    * - DR7
      - CPU time and frequency accuracy of the trim searches.
      - serious

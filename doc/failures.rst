@@ -163,3 +163,23 @@ curve was then not monotonic, and the trim stopped (pn bench at tt, one
 swing mismatch sample at ss_hot). The window move that counts went from 2 to
 20 mV, about 4 MHz, and only an end without a point within that move is
 measured again.
+
+A tanh model with fixed device capacitances ran 12% high
+--------------------------------------------------------
+The core's small-signal admittance across the drains, tank coil removed,
+resonates at 5.43 GHz where the oscillating circuit runs at 4.84 GHz. The
+pair swings from cut-off into deep triode (vds down to 0.04 V), so its
+capacitances over a period are far from their operating-point values. The
+model's transistor therefore has a current law with a smoothed overdrive,
+body effect and saturation, and gate and drain charges fitted to the
+extracted core's admittance over 162 bias points. Its frequency sits 0.5 to
+0.9% above the transistors' at every corner (model bench).
+
+Driving the bank and buffer at the model's own swing made it worse
+-----------------------------------------------------------------
+Measured at the real drain swing, the buffer loads the tank with 14.0 fF a
+side against 17.9 fF at small signal. Using those values raised the model's
+error at tt from 0.69% to 1.04%, because the model still lacks about 3 fF a
+side of core capacitance that the small-signal loads happened to cover. The
+loads stay small-signal values at 4.87 GHz, and the missing core capacitance
+is not yet found.

@@ -1,0 +1,96 @@
+# Start-up waveform at the trimmed codes, by the startup bench's method, for the datasheet
+source [file join [file dirname [info script]] vco_bench.tcl]
+
+set stop 80e-9
+set step 7e-12
+set sample_time 10e-12
+set period [expr {1 / 4.87e9}]
+
+# Rows of a wrdata file written with one scale column
+proc read_columns {path} {
+    set handle [open $path]
+    set rows {}
+    foreach line [split [read $handle] \n] {
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] && [string is double -strict [lindex $fields 0]]} {
+            lappend rows $fields
+        }
+    }
+    close $handle
+    if {[llength $rows] < 2} {
+        error "startup_wave: $path holds no waveform"
+    }
+    return $rows
+}
+
+# Lowest and highest value in each bucket of one period. At 29 samples a
+# period the carrier itself would alias in a small plot, so the envelope is
+# kept instead.
+proc envelope {rows bucket} {
+    set text "# time_ns vd_min_v vd_max_v\n"
+    set index -1
+    foreach row $rows {
+        lassign $row time value
+        set which [expr {int($time / $bucket)}]
+        if {$which != $index} {
+            if {$index >= 0} {
+                append text [format "%.4f %.4f %.4f\n" [expr {($index + 0.5) * $bucket * 1e9}] $low $high]
+            }
+            set index $which
+            set low $value
+            set high $value
+        }
+        set low [expr {min($low, $value)}]
+        set high [expr {max($high, $value)}]
+    }
+    return $text
+}
+
+::bench::main {
+    ::bench::setup
+    set trim [::bench::trim]
+    set band [dict get $trim band]
+    set current [dict get $trim current]
+    set codes [::bench::code_values $band $current 0.6]
+
+    # noise current across the drains at 4.87 GHz, referred from .noise
+    set control "noise v(xdut.outp,xdut.outn) Iprobe lin 1 4.87e9 4.87e9\nsetplot noise1\nlet density = inoise_spectrum\nprint density\n"
+    set body "[::bench::fixture dc $codes]\nIprobe xdut.outp xdut.outn dc 0 ac 1\n"
+    set density [lindex [::spice::take [::spice::run [::bench::deck noise $body $control]] density] 0]
+    incr ::bench::point_count
+
+    # supply step with white noise of that density
+    set sigma [expr {$density * sqrt(1.0 / (2 * $sample_time))}]
+    set body "[::bench::fixture step $codes]\n* seeded noise across the tank, sized from the .noise run\nInoise xdut.outp xdut.outn dc 0 trrandom(2 $sample_time 0 $sigma 0)\n"
+    set window [expr {$stop - 10 / 4.87e9}]
+    set full [file join $::env(SIGNOFF_DIR) runs startup_full.dat]
+    set control "save v(xdut.outp) v(xdut.outn)
+tran $step $stop 0 $step
+let vd = v(xdut.outp)-v(xdut.outn)
+meas tran vhigh max vd from=$window to=$stop
+meas tran vlow min vd from=$window to=$stop
+let final = (vhigh-vlow)/2
+let level = 0.9*final
+meas tran trise when vd=\$&level cross=1
+let t90 = trise
+print final
+print t90
+set wr_singlescale
+set wr_vecnames
+wrdata $full vd
+"
+    set text [::spice::run [::bench::deck startup_wave $body $control]]
+    lassign [::spice::take $text {final t90}] final t90
+    incr ::bench::point_count
+
+    set dir $::env(SIGNOFF_DIR)
+    ::bench::write_file [file join $dir startup.dat] [string trimright [envelope [read_columns $full] $period]]
+    ::bench::write_file [file join $dir startup_marks.dat] "# t90_ns final_v\n[format {%.4f %.4f} [expr {$t90 * 1e9}] $final]"
+
+    ::bench::figure t90_ns [expr {$t90 * 1e9}]
+    ::bench::figure final_swing_v $final
+    ::bench::figure supply_v [::bench::vdd]
+    ::bench::figure trim_band $band
+    ::bench::figure trim_current $current
+    ::bench::finish
+}

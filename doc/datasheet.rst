@@ -1,0 +1,476 @@
+4.87 GHz LC VCO macro
+=====================
+
+The macro is the 4.87 GHz local oscillator of the 2.4 GHz radio, a hard
+macro on sky130A. Its LO buffer drives the divide-by-two that sits outside
+the macro, at the divider's input gates. The core is a hybrid balanced VCO:
+two common-gate Colpitts halves whose sources return through coils to a
+common tail, with each gate cross-coupled to the opposite drain through a
+MIM capacitor. The tune voltage moves a MOS varactor merged into one
+feedback capacitor of each half. A 3-bit band code switches MIM capacitance
+onto the tank and a 4-bit current code sets the tail current. Both codes are
+trimmed for each chip on the tester, and the radio then locks the frequency
+with the tune voltage.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Name
+     - Direction
+     - Description
+     - Level
+   * - vdd
+     - supply
+     - Supply from the radio's LDO
+     - 1.2 V nominal
+   * - vss
+     - ground
+     - Ground
+     - 0 V
+   * - iref
+     - input
+     - Reference current, sunk by the bias block
+     - 20 uA into the pin
+   * - vtune
+     - input
+     - Tune voltage. Raising it lowers the frequency.
+     - 0.2 to 1.0 V
+   * - band0, band1, band2
+     - input
+     - Band code, band0 is the LSB. Each code step up adds tank capacitance and lowers the frequency.
+     - 0 V or vdd
+   * - cur0, cur1, cur2, cur3
+     - input
+     - Current code, cur0 is the LSB. The tail current is (6 + code) x 0.2 mA.
+     - 0 V or vdd
+   * - lop, lon
+     - output
+     - Differential LO to the divider's input gates
+     - see lo_swing under Results
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Range
+   * - Supply (vdd)
+     - 1.14 to 1.26 V
+   * - Temperature
+     - -40 to 125 C
+   * - Reference current (iref)
+     - 20 uA
+   * - Tune voltage (vtune)
+     - 0.2 to 1.0 V
+
+Every figure in this document is taken with the radio's drive and load
+around the macro. The supply comes through 1 ohm with a 1 ns edge, iref from
+a 20 uA source with 1 Mohm and 0.5 pF at the pin, vtune through 1 kohm with
+10 pF at the pin, and each code pin through 1 kohm. Each of lop and lon
+drives one nfet_01v8 gate (W = 4 um in 2 fingers, L = 0.15 um) with its
+drain and source at 0.3 V, plus 20 fF of wire.
+
+The corners are the following. At the slow corners the resistors and
+capacitors are at their high extreme, and at the fast corner at their low
+one.
+
+=======  =======  ======  ===========  ===========
+Corner   Process  Supply  Temperature  Passives
+=======  =======  ======  ===========  ===========
+tt       tt       1.2 V   27 C         typical
+ss_hot   ss       1.14 V  125 C        high
+ss_cold  ss       1.14 V  -40 C        high
+ff_cold  ff       1.26 V  -40 C        low
+=======  =======  ======  ===========  ===========
+
+Operation
+---------
+
+In the curves run of `make plots` (tt, 1.2 V, 27 C, current code 8) the
+eight bands step down by 68.8 MHz each on average at 0.6 V tune, from
+5058.3 MHz for band 0 to 4576.7 MHz for band 7. Each band tunes over 223
+(band 7) to 277 MHz (band 0) between 0.2 and 1.0 V, and bands 1 to 4 all
+reach 4.87 GHz. The trim picks the band whose 4.87 GHz point lies nearest
+0.6 V, which leaves the loop tune range on both sides of lock.
+
+The current code sets the swing. The trim takes the lowest code whose tank
+swing reaches 0.6 V at both ends of the trimmed band's 4.84 to 4.90 GHz
+window, so the macro draws no more current than the swing needs. A lower
+code also moves the bands down in frequency, so the band is chosen again at
+the trimmed code (see the example under Trim procedure).
+
+After a supply step the macro starts without help. The bias block has its
+own start-up circuits, and the tank reaches 90% of its final swing within
+the startup row's limit (Results).
+
+Trim procedure
+--------------
+
+The tester's procedure is the Tcl package vco_trim (trim/trim.tcl). It asks
+the tester for frequency and swing at the points it needs and returns the
+codes to program. It runs these steps:
+
+1. Band at current code 8. The two bands that the nominal band plan puts
+   around 4.87 GHz are measured at 0.6 V and walked a band at a time until
+   they bracket 4.87 GHz. Both are then measured at 0.2 and 1.0 V, and the
+   band whose 4.87 GHz point (linear between measured points) lies nearest
+   0.6 V is chosen. A tie goes to the lower band code.
+2. Current. On the chosen band each code is tried at its own window, the
+   tune voltages for 4.84 and 4.90 GHz as estimated for that code, and the
+   lower of the two swings counts. Code 8 is tried first, then its neighbour
+   on the side it points to, then bisection. The lowest code that reaches
+   0.6 V is taken.
+3. Band again at the trimmed code. The chosen band is measured at 0.6 V to
+   find how far the code moved it, and so is the neighbour that the move
+   brings toward 4.87 GHz (band code one lower when the frequency fell). The
+   neighbour's tune ends are measured only if its estimated curve puts it
+   nearer 0.6 V.
+4. Current again, only if step 3 changed the band.
+5. Window check. The window is found again at the final codes and, where it
+   moved by more than 20 mV, its swings are measured again. A code that
+   fails there hands on to the code above.
+
+Calling it
+~~~~~~~~~~
+
+The tester passes a command prefix that measures a batch of points at one
+current code:
+
+.. code-block:: tcl
+
+   lappend auto_path /path/to/trim
+   package require vco_trim
+
+   # one batch of points at one current code
+   proc measure {current points} {
+       set result {}
+       foreach point $points {
+           lassign $point band vtune
+           program_codes $band $current
+           set_tune $vtune
+           lappend result [list [read_frequency] [read_swing]]
+       }
+       return $result
+   }
+
+   if {[catch {::trim::search measure} trim]} {
+       reject_chip $trim
+   } else {
+       burn_codes [dict get $trim band] [dict get $trim current]
+   }
+
+Here program_codes, set_tune, read_frequency, read_swing, reject_chip and
+burn_codes stand for the tester's own commands. The callback is called as
+``{*}$measureCmd current points``, so the prefix may carry arguments of its
+own. Its contract is:
+
+- current is a current code, 0 to 15.
+- points is a list of ``{band vtune}`` pairs, band 0 to 7 and vtune in volts,
+  set to the nearest 0.1 mV. A point already measured is never asked again.
+- It returns one ``{frequency swing}`` pair a point, in the order asked, the
+  frequency in Hz and the swing as the tank's differential peak in volts.
+  Each must be a finite number, the frequency positive and the swing not
+  negative.
+- An error raised by the callback ends the search.
+
+``::trim::search`` returns a dict:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Key
+     - Value
+   * - band
+     - Band code to program
+   * - current
+     - Current code to program
+   * - vlow
+     - Tune voltage of 4.84 GHz at the trimmed codes
+   * - vhigh
+     - Tune voltage of 4.90 GHz at the trimmed codes
+   * - points
+     - Number of points measured
+   * - calls
+     - Number of callback calls
+   * - steps
+     - One line of text a step, for the tester's log
+   * - measured
+     - Every point as ``{current band vtune frequency swing}``, in the order measured
+
+Because the frequency falls with the tune voltage, vlow is the higher of the
+two voltages. A chip that can't be trimmed raises an error whose message
+starts with ``trim:`` and says why. The usual reasons are that no band
+reaches 4.87 GHz inside its measured tune range, that the trimmed band's
+window leaves 0.2 to 1.0 V, that no current code reaches 0.6 V, or that the
+callback failed or returned something garbled. Measured data that are not
+monotonic (frequency against tune voltage or band code) are refused too.
+
+Three other calls can be useful on the tester. ``::trim::band_search
+measureCmd current`` runs step 1 alone at one current code.
+``::trim::tune_for table band frequency`` gives the tune voltage of a
+frequency from a table of ``band -> {{vtune frequency} ...}``.
+``::trim::setting name`` reads a constant of the procedure (target,
+window_low, window_high, centre, swing and so on).
+
+A search takes 11 to 18 points on the mock chips of the unit tests
+(tests/trim.test, `make unit`). On the whole circuit at tt it took
+16 points in both the lo_wave and the startup_wave run of `make plots`.
+
+As an example, these are the steps of the lo_wave run (tt, 1.2 V, extracted
+core and bank). At code 8 band 3 locks at 0.502 V. Code 0 already gives
+0.740 V of swing, and at code 0 band 3 has moved down by 21.5 MHz, so band 2
+(0.705 V) is now nearer 0.6 V than band 3 (0.438 V) and replaces it:
+
+.. code-block:: text
+
+   band at current 8: predicted bands 2 3, bracketing bands 2 3 over 0.2 to 1.0 V, band 3 locks at 0.502 V (band 2 at 0.716 V), window 0.591 to 0.414 V, 6 points
+   current on band 3: codes 1 at 0.446 to 0.270 V pass, 0 at 0.556 to 0.376 V pass, code 0 (0.740 V), 4 points
+   band at current 0: band 3 moved -21.5 MHz, band 2 locks at 0.705 V (band 3 at 0.438 V), band 2 replaces band 3, 3 points
+   current on band 2: codes 0 at 0.833 to 0.584 V pass, code 0 (0.822 V), 2 points
+   window of band 2: 0.803 to 0.584 V, code 0 retaken at 0.803 to 0.584 V, code 0 kept (0.822 V), 1 point
+
+The chip is programmed with band 2 and current code 0, and the loop locks
+between 0.584 V (4.90 GHz) and 0.803 V (4.84 GHz).
+
+Results
+-------
+
+The figures come from these runs:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - What was run
+     - Netlist
+   * - CI vco
+     - ``signoff run signoff/vco.toml`` in CI, at every corner
+     - Whole circuit. The core and the band bank are their layouts, extracted
+       with capacitance only, and every other block is its schematic.
+   * - CI vco_core
+     - ``signoff run signoff/vco_core.toml`` in CI
+     - The core alone, extracted
+   * - CI band_bank
+     - ``signoff run signoff/band_bank.toml`` in CI
+     - The band bank alone, extracted
+   * - make plots
+     - ``signoff sim`` of the curves, startup_wave and lo_wave benches at tt
+     - Whole circuit, as in CI vco
+
+Every trimmed figure comes from a trim search run by the bench itself at its
+own corner and sample. Frequencies come from kicked-tank transients of 50 ns
+at a fixed 7 ps step, corrected for the trapezoidal rule's warp, as
+described in "Frequency accuracy of the kicked-tank points".
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst
+     - At
+     - Range over corners
+     - Status
+     - Run
+     - Source
+   * - band_low, chosen band's lowest frequency over 0.2 to 1.0 V
+     - 4840 MHz max
+     - 4816.9 MHz
+     - ff_cold
+     - 4721.1 to 4816.9 MHz
+     - met
+     - CI vco
+     - extracted core and bank
+   * - band_high, chosen band's highest frequency over 0.2 to 1.0 V
+     - 4900 MHz min
+     - 4934.1 MHz
+     - ss_cold
+     - 4934.1 to 5022.4 MHz
+     - met
+     - CI vco
+     - extracted core and bank
+   * - startup, 90% of final swing after a supply step at 1.14 V
+     - 100 ns max
+     - 56.5 ns
+     - ss_cold
+     - 44.5 to 56.5 ns
+     - met
+     - CI vco
+     - extracted core and bank
+   * - swing, tank differential peak, trimmed code
+     - 0.6 V min
+     - 0.659 V
+     - ss_hot
+     - ss_hot only
+     - met
+     - CI vco
+     - extracted core and bank
+   * - swing_mismatch, as swing with 8 fixed-seed mismatch samples
+     - 0.6 V min
+     - 0.624 V
+     - ss_hot, sample 1
+     - 0.624 to 0.691 V
+     - met
+     - CI vco
+     - extracted core and bank
+   * - pushing, 1.14 to 1.26 V at fixed codes and 0.6 V tune
+     - 200 MHz/V max
+     - 63.0 MHz/V
+     - ss_cold
+     - 38.0 to 63.0 MHz/V
+     - met
+     - CI vco
+     - extracted core and bank
+   * - power, current code 8, whole macro from the supply
+     - 7 mW max
+     - 5.96 mW
+     - tt
+     - tt only
+     - met
+     - CI vco
+     - extracted core and bank
+   * - lo_swing, LO differential peak at the divider gates
+     - 0.3 V min
+     - 0.452 V
+     - ff_cold
+     - 0.452 to 0.519 V
+     - met
+     - CI vco
+     - extracted core and bank
+   * - lo_lock, tune voltage that puts the trimmed LO at 4.87 GHz
+     - 0.4 to 0.8 V
+     - 0.690 V
+     - tt
+     - tt only
+     - met
+     - CI vco
+     - extracted core and bank
+   * - model, model frequency against the transistors
+     - 1% max
+     - none
+     -
+     -
+     - pending, not built
+     - none
+     - model
+   * - phase_noise (stretch), at 1 MHz offset
+     - -110 dBc/Hz max
+     - -106.8 dBc/Hz
+     - ss_hot
+     - -110.3 to -106.8 dBc/Hz
+     - missed, estimate
+     - CI vco
+     - extracted core and bank
+   * - negres_margin_mid, start-up margin at code 8 and 0.6 V
+     - 3 min
+     - 2.30
+     - ss_hot
+     - 2.30 to 4.34
+     - missed, pending
+     - CI vco
+     - extracted core and bank
+   * - negres_margin_low, start-up margin at code 0 and worst tune
+     - 1.5 min
+     - 1.67
+     - ss_hot
+     - 1.67 to 2.95
+     - met
+     - CI vco
+     - extracted core and bank
+   * - gross_negres, core alone with the code-8 tail
+     - 2.8 mS min
+     - 3.05 mS
+     - ss_hot
+     - 3.05 to 3.62 mS
+     - met
+     - CI vco_core
+     - extracted core
+   * - binary_share, band bank alone
+     - 0.95 to 1.15
+     - not recorded
+     -
+     -
+     - met
+     - CI band_bank
+     - extracted bank
+
+Note that the power figure includes the bias block, so it bounds the core
+plus buffer power from above. The start-up margins are the gross negative
+conductance across the drains over the total tank loss, from small-signal AC
+at 4.87 GHz with the tank coil taken out and every other load in place (the
+loss read with the tail current off). They are the project's own rows, not
+the specification's. The phase noise is a Leeson-type estimate: the noise
+current across the drains comes from .noise at the operating point, because
+ngspice has no periodic noise analysis. It is a stretch row and gates
+nothing. The mismatch samples overstate a varactor section's mismatch by
+about 5.5 times, because a section's 30 fingers are one instance with m and
+so share one draw.
+
+Plots
+-----
+
+.. figure:: tuning_tt.png
+
+   Frequency against tune voltage for every band at current code 8, tt,
+   1.2 V, 27 C, from the curves run of `make plots` (extracted core and
+   bank). The grey band is the 4.84 to 4.90 GHz window and the dashed line
+   4.87 GHz.
+
+.. figure:: startup_tt.png
+
+   Tank voltage after a supply step to 1.14 V at the trimmed codes (band 2,
+   current code 0), tt, 27 C, with seeded noise across the tank sized from
+   .noise. Each period's lowest and highest value is drawn, so the carrier
+   itself is not resolved. From the startup_wave run of `make plots`
+   (extracted core and bank): 90% of the final swing of 0.787 V at 50.0 ns.
+   The envelope rises quickly to about 0.5 V near 36 ns and then creeps up
+   to its final value.
+
+.. figure:: lo_tt.png
+
+   Tank and LO at the trimmed codes (band 2, current code 0), 0.6 V tune,
+   tt, 1.2 V, 27 C, over the last five periods of a 50 ns kicked-tank point.
+   From the lo_wave run of `make plots` (extracted core and bank): the LO
+   reads 0.490 V differential peak at the divider gates and the tank
+   0.826 V, at 4894.8 MHz.
+
+.. figure:: vco_core_layout.png
+
+   Layout of vco_core, from `make layout-png`.
+
+.. figure:: band_bank_layout.png
+
+   Layout of band_bank, from `make layout-png`.
+
+Pending items
+-------------
+
+These items are still open:
+
+- The Verilog-A model, its parameters from block simulations and the model
+  bench are not built, so the model row has no figure. The long records that
+  the model is meant to carry (tuning curves of every band at every corner,
+  coverage over temperature) have not been run either.
+- The planted circuit fault aimed at the model row (band1 and band2 swapped
+  at the top level) is not built, because it needs the model bench.
+- negres_margin_mid misses its limit of 3 at ss_hot (2.30) and ss_cold
+  (2.89), both on band 7 of the extracted core. Three attempts traded band
+  coverage for it and are recorded in "negres_margin_mid at ss_hot and
+  ss_cold". The macro still starts at every corner (startup row).
+- The time constant of the start-up envelope has not yet been compared with
+  the start-up margin.
+- Magic's DRC rule licon.16 flags every finger of the kit's varactor in
+  vco_core as an uncontacted tap. This is a tool item: the KLayout deck
+  passes, and the project's own tap check (`make taps`) finds every tap
+  contacted.
+- The whole circuit does not take the drawn blocks through signoff's layout
+  key, which hands every varactor and transistor finger over as its own
+  instance and made each point about 50 times slower. It takes the same
+  capacitance-only extraction with parallel fingers merged into m
+  (`make extracted`), and LVS of the vco_core and band_bank configurations
+  ties that extraction to the schematic. This is a tool item too.
