@@ -138,3 +138,30 @@ doc/lo_tt.png: plots/lo.gp build/plots/lo_wave/done | plot-tools
 
 clean:
 	rm -rf build spec
+
+# Records on the Verilog-A model, outside CI. Each run extracts the model at
+# its corner, or at tt and another temperature for the hold, and sweeps every
+# band over the tune range, three runs at a time. doc/records.rst is written
+# from the run folders and compared with the transistor curves of make plots.
+.PHONY: records record-runs
+RECORD_CORNERS := tt ss_hot ss_cold ff_cold
+RECORD_TEMPS := -40 0 85 125
+RECORD_RUNS := $(RECORD_CORNERS) $(RECORD_TEMPS:%=tt_at_%)
+RECORD_TRANSISTORS := $(call plot_dir,curves)/curves.dat
+record_part = $(word $(1),$(subst _at_, ,$*))
+
+records: $(EXTRACTED) build/model/vco_tank.osdi build/plots/curves/done
+	rm -rf build/records
+	$(MAKE) -j 3 record-runs
+	tclsh records/report.tcl build/records doc/records.rst $(RECORD_TRANSISTORS) $(RECORD_RUNS)
+
+record-runs: $(RECORD_RUNS:%=build/records/%/status)
+
+# A failed run still writes its status, so the others go on and the report
+# lists it.
+build/records/%/status:
+	mkdir -p $(@D)
+	/usr/bin/time -f '%e %U %S' -o $(@D)/time \
+	  signoff sim records/vco.toml records --corner $(call record_part,1) \
+	  $(if $(call record_part,2),--at temp=$(call record_part,2)) -j 1 \
+	  --out $(@D)/sim > $(@D)/sim.log 2>&1; echo $$? > $@

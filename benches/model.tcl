@@ -864,8 +864,8 @@ proc ::model::grid {from to step} {
     return $list
 }
 
-::bench::main {
-    ::bench::setup
+# Every parameter from the block simulations at the corner of this run
+proc ::model::extract {} {
     set vdd $::env(SIGNOFF_VDD)
     set ::model::core [::model::core_nodes]
 
@@ -933,6 +933,17 @@ proc ::model::grid {from to step} {
     ::model::set_value c_source [expr {[::model::value c_source] + ([dict get $wires srcp] + [dict get $wires srcn]) / 2}]
     ::model::set_value c_tail [expr {$tailCapacitance + [dict get $wires tail]}]
     ::bench::log "model parameters: $::model::values"
+}
+
+# Another bench may source this file for its procs, and then the comparison
+# below is left out
+if {[file normalize [info script]] ne [file normalize $::argv0]} {
+    return
+}
+
+::bench::main {
+    ::bench::setup
+    ::model::extract
 
     # model and transistors at every band
     set modelled [::model::run_model]

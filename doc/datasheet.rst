@@ -261,6 +261,10 @@ The figures come from these runs:
    * - make plots
      - ``signoff sim`` of the curves, startup_wave and lo_wave benches at tt
      - Whole circuit, as in CI vco
+   * - make records
+     - the records bench on the Verilog-A model at every corner and over
+       temperature (doc/records.rst)
+     - The model, its parameters from block simulations
 
 Every trimmed figure comes from a trim search run by the bench itself at its
 own corner and sample. Frequencies come from kicked-tank transients of 50 ns
@@ -350,14 +354,14 @@ described in "Frequency accuracy of the kicked-tank points".
      - met
      - CI vco
      - extracted core and bank
-   * - model, model frequency against the transistors
+   * - model, Verilog-A model frequency against the transistors, every band code at 0.6 V
      - 1% max
-     - none
-     -
-     -
-     - pending, not built
-     - none
-     - model
+     - 0.875%
+     - ss_hot
+     - 0.535 to 0.875%
+     - met
+     - CI vco
+     - model against extracted core and bank
    * - phase_noise (stretch), at 1 MHz offset
      - -110 dBc/Hz max
      - -106.8 dBc/Hz
@@ -452,12 +456,6 @@ Pending items
 
 These items are still open:
 
-- The Verilog-A model, its parameters from block simulations and the model
-  bench are not built, so the model row has no figure. The long records that
-  the model is meant to carry (tuning curves of every band at every corner,
-  coverage over temperature) have not been run either.
-- The planted circuit fault aimed at the model row (band1 and band2 swapped
-  at the top level) is not built, because it needs the model bench.
 - negres_margin_mid misses its limit of 3 at ss_hot (2.30) and ss_cold
   (2.89), both on band 7 of the extracted core. Three attempts traded band
   coverage for it and are recorded in "negres_margin_mid at ss_hot and

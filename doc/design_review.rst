@@ -75,7 +75,9 @@ that covers it. "Not yet" names the stage that will cover it.
        core without coils (admittance matrix, drain current grid and charge
        fit), the bank per code and the buffer with its load. Nothing comes
        from the whole circuit.
-     - model row at every corner; the band-swap fault (item DR6).
+     - model row at every corner: 0.54 to 0.88% in the CI run, so the row
+       is met but the review's aim of 0.5% is not. The band-swap fault
+       (item DR6).
    * - DR6
      - Planted faults aimed at rows they can't fail.
      - serious

@@ -38,6 +38,10 @@ Sub-1V Supply Voltage Operation" (M.-Y. Jeon and K.-T. Kim, Section II).
 
 ## Results
 
+The datasheet (doc/datasheet.rst) is written for the radio's designers: pins,
+operating conditions, the trim procedure, results with their runs, and
+plots. doc/records.rst holds the long records on the Verilog-A model.
+
 Figures from `signoff run` of CI (.ci/run on a clean clone). In the whole
 circuit (signoff/vco.toml) the core and the band bank are their layouts,
 extracted with capacitance only, and every other block is its schematic;
@@ -56,7 +60,7 @@ sample.
 | power, code 8, whole macro from the supply | 7 mW max | 5.96 mW | tt | | met, extracted core and bank |
 | lo_swing, LO at the divider gates | 0.3 V min | 0.452 V | ff_cold | 0.452 to 0.519 | met, extracted core and bank |
 | lo_lock, tune voltage at 4.87 GHz | 0.4 to 0.8 V | 0.690 V | tt | | met, extracted core and bank |
-| model, model against transistors | 1% max | | | | not built (pending) |
+| model, Verilog-A model against transistors, every band code at 0.6 V | 1% max | 0.875% | ss_hot | 0.535 to 0.875 | met, model against extracted core and bank |
 | phase_noise (stretch), estimate from .noise | -110 dBc/Hz max | -106.8 dBc/Hz | ss_hot | -110.3 to -106.8 | missed, stretch, estimate |
 | negres_margin_mid, code 8, 0.6 V | 3 min | 2.30 | ss_hot | 2.30 to 4.34 | missed, pending (doc/attempts) |
 | negres_margin_low, code 0, worst tune | 1.5 min | 1.67 | ss_hot | 1.67 to 2.95 | met, extracted core and bank |
@@ -72,8 +76,7 @@ is a Leeson-type estimate: the noise current across the drains comes from
 .noise at the operating point, and ngspice has no periodic noise analysis.
 A varactor section's simulated mismatch is that of a single finger, about
 5.5 times too large, because its 30 fingers are one instance with m.
-The verdicts are SIGNOFF OPEN for vco (the model row and
-negres_margin_mid) and vco_core (Magic's licon.16 on the kit's varactor, a
+The verdicts are SIGNOFF OPEN for vco (negres_margin_mid) and vco_core (Magic's licon.16 on the kit's varactor, a
 tool item), and SIGNOFF PASS for band_bank. The drawn blocks are shown in
 doc/vco_core_layout.png and doc/band_bank_layout.png.
 
@@ -109,14 +112,18 @@ Then:
 `make layout` builds the drawn blocks in build/layout from their Magic
 scripts, `make extracted` extracts them for the whole circuit, and
 `make layout-png` draws doc/vco_core_layout.png and doc/band_bank_layout.png.
+`make model` compiles the Verilog-A model (model/vco_tank.va) with OpenVAF.
 `make accuracy` runs the step and length check of the frequency points
-(doc/accuracy.rst), and `make crossings` runs the crossings of the ranges
-outside CI (doc/crossings.rst).
+(doc/accuracy.rst), `make crossings` runs the crossings of the ranges
+(doc/crossings.rst), `make records` the long records on the model
+(doc/records.rst), and `make plots` the datasheet's plots, which installs
+gnuplot-nox when it is missing. These four run outside CI.
 
 ## Tools
 
 - ngspice 45, with the sky130A PDK under $PDK_ROOT
 - Magic 8.3 and netgen, which `signoff` drives for DRC, LVS and extraction
+- OpenVAF, which compiles the Verilog-A model for ngspice (OSDI)
 - KLayout's Python module ($PYTHON_EXE) for the layout pictures and the tap
   check
 - tclsh 8.6 with tcllib (tcltest)
@@ -130,24 +137,27 @@ outside CI (doc/crossings.rst).
 From the final CI run (.ci/run on a clean clone). Each bench prints its own
 CPU seconds (bench_cpu_seconds, its own and its ngspice runs' user and system
 time from the kernel). A point is one kicked-tank transient of 50 ns at 7 ps,
-or one AC or noise solution in negres and pn. A trim search took 13 to 20
-points (band bench, four corners).
+or one AC or noise solution in negres and pn; the model bench counts its
+transistor points only. A trim search took 13 to 20 points (band bench, four
+corners).
 
 | Bench | Runs | Points | CPU | Longest run |
 |---|---|---|---|---|
-| band | 4 | 85 | 654 s | 194 s |
-| startup | 4 | 74 (plus one 80 ns start-up transient a run) | 662 s | 185 s |
-| swing (with 8 mismatch samples) | 9 | 179 | 1313 s | 166 s |
-| pushing | 4 | 77 | 568 s | 167 s |
-| power | 1 | 7 | 53 s | 53 s |
-| lo | 4 | 69 | 522 s | 154 s |
-| negres | 4 | 96 | 47 s | 12 s |
-| pn | 4 | 75 | 524 s | 160 s |
-| fault varactor_to_vss (lo at tt) | 1 | 24 | 163 s | 163 s |
-| benches and faults | 35 | 686 | 4507 s | |
+| band | 4 | 85 | 590 s | 174 s |
+| startup | 4 | 74 (plus one 80 ns start-up transient a run) | 591 s | 167 s |
+| swing (with 8 mismatch samples) | 9 | 179 | 1198 s | 148 s |
+| pushing | 4 | 77 | 569 s | 170 s |
+| power | 1 | 7 | 58 s | 58 s |
+| lo | 4 | 69 | 516 s | 157 s |
+| negres | 4 | 96 | 41 s | 11 s |
+| pn | 4 | 75 | 461 s | 139 s |
+| model | 4 | 32 | 287 s | 77 s |
+| fault varactor_to_vss (lo at tt) | 1 | 24 | 186 s | 186 s |
+| fault band_swap (model, every corner) | 4 | 32 | 313 s | 84 s |
+| benches and faults | 43 | 750 | 4810 s | |
 
 The whole of .ci/run (Debian check, unit tests, layouts, extraction, the
-three configurations with their faults) took 4,560 s of user and system CPU
-and 16 minutes of wall time on 8 cores, with other work running on the
-machine. On a 2-core machine that is about 40 minutes, inside the 120-minute
-limit and the 5,000 s budget of the architecture.
+model's compilation, the three configurations with their faults) took
+4,870 s of user and system CPU and 14 minutes of wall time on 8 cores. On a
+2-core machine that is about 41 minutes, inside the 120-minute limit and the
+6,000 s budget of the architecture.
