@@ -5,7 +5,7 @@ PYTHON_EXE ?= python3
 
 .PHONY: all check unit taps test signoff run accuracy clean
 
-all: check
+all: check model
 
 # configurations and locked limits read cleanly
 check:
