@@ -159,8 +159,8 @@ The trim asked the same window point twice
 Each time the window moved, the trim measured both ends again, so an end
 that had moved by a tenth of a millivolt was measured a second time. The two
 readings differed by the points' own scatter (about 0.001%), the band's
-curve was then not monotonic, and the trim stopped (pn bench at tt, one
-swing mismatch sample at ss_hot). The window move that counts went from 2 to
+curve was then not monotonic, and the trim stopped (pn bench at tt and one
+swing mismatch sample at ss_hot, extracted core and bank, runs made while designing). The window move that counts went from 2 to
 20 mV, about 4 MHz, and only an end without a point within that move is
 measured again.
 
