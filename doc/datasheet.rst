@@ -462,6 +462,9 @@ These items are still open:
   ss_cold". The macro still starts at every corner (startup row).
 - The time constant of the start-up envelope has not yet been compared with
   the start-up margin.
+- The stretch row phase_noise reads -106.8 dBc/Hz at ss_hot against
+  -110 dBc/Hz (a Leeson-type estimate at the trimmed codes, CI vco,
+  extracted core and bank). It gates nothing.
 - Magic's DRC rule licon.16 flags every finger of the kit's varactor in
   vco_core as an uncontacted tap. This is a tool item: the KLayout deck
   passes, and the project's own tap check (`make taps`) finds every tap

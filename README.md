@@ -143,26 +143,26 @@ corners).
 
 | Bench | Runs | Points | CPU | Longest run |
 |---|---|---|---|---|
-| band | 4 | 85 | 707 s | 209 s |
-| startup | 4 | 74 (plus one 80 ns start-up transient a run) | 699 s | 194 s |
-| swing (with 8 mismatch samples) | 9 | 179 | 1246 s | 152 s |
-| pushing | 4 | 77 | 576 s | 166 s |
-| power | 1 | 7 | 52 s | 52 s |
-| lo | 4 | 69 | 535 s | 159 s |
-| negres | 4 | 96 | 44 s | 11 s |
-| pn | 4 | 75 | 536 s | 163 s |
-| model | 4 | 32 | 303 s | 83 s |
-| fault varactor_to_vss (lo at tt) | 1 | 24 | 179 s | 179 s |
-| fault band_swap (model, every corner) | 4 | 32 | 301 s | 78 s |
-| benches and faults | 43 | 750 | 5178 s | |
+| band | 4 | 85 | 656 s | 199 s |
+| startup | 4 | 74 (plus one 80 ns start-up transient a run) | 678 s | 193 s |
+| swing (with 8 mismatch samples) | 9 | 179 | 1371 s | 172 s |
+| pushing | 4 | 77 | 620 s | 179 s |
+| power | 1 | 7 | 57 s | 57 s |
+| lo | 4 | 69 | 562 s | 165 s |
+| negres | 4 | 96 | 51 s | 15 s |
+| pn | 4 | 75 | 548 s | 168 s |
+| model | 4 | 32 | 322 s | 88 s |
+| fault varactor_to_vss (lo at tt) | 1 | 24 | 198 s | 198 s |
+| fault band_swap (model, every corner) | 4 | 32 | 322 s | 87 s |
+| benches and faults | 43 | 750 | 5385 s | |
 
 The whole of .ci/run (Debian check, unit tests, layouts, extraction, the
 model's compilation, the three configurations with their faults) took
-5,244 s of user and system CPU and 15 minutes of wall time on 8 cores. On a
-2-core machine that is about 44 minutes, inside the 120-minute limit and the
+5,451 s of user and system CPU and 15 minutes of wall time on 8 cores. On a
+2-core machine that is about 46 minutes, inside the 120-minute limit and the
 6,000 s budget of the architecture. Without the model bench and its fault
-(604 s), the run is about 4,640 s, inside the 5,000 s of the drawn-core
+(644 s), the run is about 4,810 s, inside the 5,000 s of the drawn-core
 stage; the CI run of that stage, before the model was added, measured
-4,560 s for the whole of .ci/run. The CI run one commit earlier, with the
-same benches, counted 4,810 s for the benches and faults, so the CPU of a
-run varies by about 8% from one run to the next.
+4,560 s for the whole of .ci/run. Two earlier CI runs of the same benches
+counted 4,810 s and 5,178 s for the benches and faults, so the CPU of a run
+varies by about 10% from one run to the next.
