@@ -18,11 +18,7 @@ set f0 4.87e9
     set goff [::bench::conductance [::bench::across passive $codes off]]
     set loaded_q [expr {1.0 / ($omega * $inductance * ($goff + $gcoil))}]
 
-    # noise current density across the drains
-    set control "noise v(xdut.outp,xdut.outn) Iprobe lin 1 $f0 $f0\nsetplot noise1\nlet density = inoise_spectrum\nprint density\n"
-    set body "[::bench::fixture dc $codes]\nIprobe xdut.outp xdut.outn dc 0 ac 1\n"
-    set density [lindex [::spice::take [::spice::run [::bench::deck noise $body $control]] density] 0]
-    incr ::bench::point_count
+    set density [::bench::noise_density $codes]
 
     # swing at the same codes, from the search where it measured this point
     set pair [::bench::known $trim $current $band 0.6]

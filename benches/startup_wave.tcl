@@ -53,15 +53,10 @@ proc envelope {rows bucket} {
     set current [dict get $trim current]
     set codes [::bench::code_values $band $current 0.6]
 
-    # noise current across the drains at 4.87 GHz, referred from .noise
-    set control "noise v(xdut.outp,xdut.outn) Iprobe lin 1 4.87e9 4.87e9\nsetplot noise1\nlet density = inoise_spectrum\nprint density\n"
-    set body "[::bench::fixture dc $codes]\nIprobe xdut.outp xdut.outn dc 0 ac 1\n"
-    set density [lindex [::spice::take [::spice::run [::bench::deck noise $body $control]] density] 0]
-    incr ::bench::point_count
+    set density [::bench::noise_density $codes]
 
     # supply step with white noise of that density
-    set sigma [expr {$density * sqrt(1.0 / (2 * $sample_time))}]
-    set body "[::bench::fixture step $codes]\n* seeded noise across the tank, sized from the .noise run\nInoise xdut.outp xdut.outn dc 0 trrandom(2 $sample_time 0 $sigma 0)\n"
+    set body "[::bench::fixture step $codes][::bench::noise_source $density $sample_time]"
     set window [expr {$stop - 10 / 4.87e9}]
     set full [file join $::env(SIGNOFF_DIR) runs startup_full.dat]
     set control "save v(xdut.outp) v(xdut.outn)

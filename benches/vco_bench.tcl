@@ -286,6 +286,24 @@ proc ::bench::known {trim current band vtune} {
     return {}
 }
 
+# Noise current density across the drains at 4.87 GHz at these codes, in
+# A/sqrt(Hz), referred from .noise
+proc ::bench::noise_density {codes} {
+    variable point_count
+    set control "noise v(xdut.outp,xdut.outn) Iprobe lin 1 4.87e9 4.87e9\nsetplot noise1\nlet density = inoise_spectrum\nprint density\n"
+    set body "[fixture dc $codes]\nIprobe xdut.outp xdut.outn dc 0 ac 1\n"
+    set density [lindex [::spice::take [::spice::run [deck noise $body $control]] density] 0]
+    incr point_count
+    return $density
+}
+
+# Seeded white noise of that density across the tank, for a transient at
+# one sample every sample_time. trnoise can't be seeded, so trrandom serves.
+proc ::bench::noise_source {density sample_time} {
+    set sigma [expr {$density * sqrt(1.0 / (2 * $sample_time))}]
+    return "\n* seeded noise across the tank, sized from the .noise run\nInoise xdut.outp xdut.outn dc 0 trrandom(2 $sample_time 0 $sigma 0)\n"
+}
+
 # The top level with the tank coil taken out and 1 H chokes for the drains'
 # DC. With the tail off, the DAC's mirror gates go to ground instead of vbn.
 proc ::bench::circuit_without_coil {tail} {
