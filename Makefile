@@ -14,6 +14,7 @@ check:
 unit:
 	tclsh tests/trim.test
 	tclsh tests/negres.test
+	tclsh tests/spice.test
 	$(PYTHON_EXE) tests/tap_contacts_test.py
 
 # Stands in for Magic's licon.16, which flags every varactor finger of the kit's
@@ -107,7 +108,7 @@ build/crossings/%/status:
 # Datasheet plots at tt from the data benches on the whole circuit, outside CI
 .PHONY: plots plot-tools
 PLOTS := doc/tuning_tt.png doc/startup_tt.png doc/lo_tt.png
-PLOT_SOURCES := benches/vco_bench.tcl trim/trim.tcl lib/spice.tcl $(wildcard cells/*.spice) $(EXTRACTED) build/model/vco_tank.osdi
+PLOT_SOURCES := benches/vco_bench.tcl trim/procedure.tcl trim/search.tcl lib/spice.tcl $(wildcard cells/*.spice) $(EXTRACTED) build/model/vco_tank.osdi
 PLOT_AT_startup_wave := --at vdd=1.14
 PLOT_CASE_startup_wave := tt_vdd_1.14
 plot_dir = build/plots/$(1)/spec/$(1)/$(or $(PLOT_CASE_$(1)),tt)

@@ -98,19 +98,6 @@ proc ::model::netlist_text {path} {
     return [join $lines \n]
 }
 
-# SPICE number with its scale suffix
-proc ::model::number {text} {
-    set scales {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
-    if {![regexp -nocase {^([-+0-9.eE]+)(meg|[tgkmunpf])?[a-z]*$} $text -> mantissa suffix]} {
-        error "model: can't read the value '$text'"
-    }
-    set scale 1.0
-    if {$suffix ne ""} {
-        set scale [dict get $scales [string tolower $suffix]]
-    }
-    return [expr {$mantissa * $scale}]
-}
-
 # Subcircuits of a netlist text, with continuation lines joined
 proc ::model::subcircuits {text} {
     set joined {}
@@ -800,7 +787,7 @@ proc ::model::wires {} {
         }
         lassign $words name a b value
         if {$b in {vss 0} && [dict exists $found $a]} {
-            dict set found $a [expr {[dict get $found $a] + [number $value]}]
+            dict set found $a [expr {[dict get $found $a] + [::spice::number $value]}]
         }
     }
     return $found

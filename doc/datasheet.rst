@@ -111,7 +111,7 @@ the startup row's limit (Results).
 Trim procedure
 --------------
 
-The tester's procedure is the Tcl package vco_trim (trim/trim.tcl). It asks
+The tester's procedure is the Tcl package vco_trim (trim/procedure.tcl, with the bench search in trim/search.tcl). It asks
 the tester for frequency and swing at the points it needs and returns the
 codes to program. It runs these steps:
 

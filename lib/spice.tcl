@@ -71,6 +71,26 @@ proc ::spice::take {text names {count 1}} {
     return $result
 }
 
+# A netlist value with an optional scale and nothing after it. Trailing
+# letters are refused rather than skipped, because a scale skipped with
+# them changes the value by orders of magnitude (1a would read as 1).
+proc ::spice::number {text} {
+    set scales {t 1e12 g 1e9 meg 1e6 k 1e3 mil 25.4e-6 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15 a 1e-18}
+    if {![regexp -nocase {^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)(meg|mil|[tgkmunpfa])?$} $text -> mantissa suffix]} {
+        error "spice: can't read the value '$text'"
+    }
+
+    # scan, not expr, so that a leading zero is not taken as octal
+    scan $mantissa %g value
+    if {$suffix ne ""} {
+        set value [expr {$value * [dict get $scales [string tolower $suffix]]}]
+    }
+    if {[catch {expr {abs($value) < Inf}} finite] || !$finite} {
+        error "spice: the value '$text' is not finite"
+    }
+    return $value
+}
+
 proc ::spice::count {} {
     variable runs
     return $runs

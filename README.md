@@ -95,7 +95,7 @@ doc/vco_core_layout.png and doc/band_bank_layout.png.
 
 Band code up adds capacitance and lowers the frequency. Tune voltage up
 lowers the frequency too, because the varactor gates sit on vtune and their
-wells on the section nodes. The trim procedure (trim/trim.tcl) and the
+wells on the section nodes. The trim procedure (trim/procedure.tcl, fed by the search in trim/search.tcl) and the
 negative-resistance measurement (measure/negres.tcl) are product code with
 their own unit tests.
 
