@@ -14,6 +14,8 @@ check:
 unit:
 	tclsh tests/trim.test
 	tclsh tests/negres.test
+	tclsh tests/envelope.test
+	tclsh tests/loss.test
 	tclsh tests/spice.test
 	$(PYTHON_EXE) tests/tap_contacts_test.py
 

@@ -2,45 +2,14 @@
 source [file join [file dirname [info script]] vco_bench.tcl]
 package require vco_trim
 
-# A chip that the trim rejects has no trimmed lock point. Its lock is then
-# extrapolated from the tune ends of each band at code 8, and the band whose
-# lock lies nearest 0.6 V is reported. A band that does not tune at all is
-# given a slope of 1 kHz/V, so its lock lands far outside the supply.
-proc rejected_lock {reason} {
-    ::bench::log "trim rejected the chip: $reason"
-    set points {}
-    for {set band 0} {$band <= 7} {incr band} {
-        lappend points [list $band 0.2] [list $band 1.0]
-    }
-    set freqs [::bench::frequencies 8 $points]
-    set best {}
-    for {set band 0} {$band <= 7} {incr band} {
-        lassign [lrange $freqs [expr {2 * $band}] [expr {2 * $band + 1}]] flow fhigh
-        set slope [expr {($fhigh - $flow) / 0.8}]
-        if {abs($slope) < 1e3} {
-            set slope -1e3
-        }
-        set vlock [expr {0.2 + ([::trim::setting target] - $flow) / $slope}]
-        ::bench::log [format "band %d: %.6g Hz at 0.2 V, %.6g Hz at 1.0 V, lock %.4g V" $band $flow $fhigh $vlock]
-        if {![llength $best] || abs($vlock - 0.6) < abs([lindex $best 1] - 0.6)} {
-            set best [list $band $vlock]
-        }
-    }
-    return $best
-}
-
 ::bench::main {
     ::bench::setup
+    # A chip that the trim rejects has no lock point to print
     if {[catch {::bench::trim} trim]} {
-        if {![string match "trim: *" $trim]} {
-            error $trim
+        if {[string match "trim: *" $trim]} {
+            error "lo: no band locks inside 0.2 to 1.0 V, so there is no lock point ($trim)"
         }
-        lassign [rejected_lock $trim] band vlock
-        ::bench::figure vlock_v $vlock
-        ::bench::figure trim_rejected 1
-        ::bench::figure trim_band $band
-        ::bench::finish
-        return
+        error $trim
     }
     set band [dict get $trim band]
     set current [dict get $trim current]
@@ -69,12 +38,14 @@ proc rejected_lock {reason} {
         }
     }
     set vlock [::trim::tune_for [dict create $band $points] $band $target]
+    if {!($vlock >= 0.2 && $vlock <= 1.0)} {
+        error "lo: band $band locks at [format %.3f $vlock] V by extrapolation, outside 0.2 to 1.0 V, so there is no lock point"
+    }
 
     ::bench::figure vdiff_pk_v [lindex [dict get $centre lo] 0]
     ::bench::figure vlock_v $vlock
     ::bench::figure f06_mhz [expr {[lindex [dict get $centre freq] 0] / 1e6}]
     ::bench::figure tank_swing_v [lindex [dict get $centre swing] 0]
-    ::bench::figure trim_rejected 0
     ::bench::figure trim_band $band
     ::bench::figure trim_current $current
     ::bench::finish

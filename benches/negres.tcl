@@ -5,11 +5,13 @@ source [file join [file dirname [info script]] vco_bench.tcl]
     ::bench::setup
     set omega [expr {2 * acos(-1) * 4.87e9}]
 
-    lassign [::bench::coil] gcoil inductance
+    lassign [::bench::coil] gcoil inductance susceptance
 
     set mids {}
     set lows {}
     set qs {}
+    set table {}
+    set ratios {}
     foreach band {0 7} {
         foreach vtune {0.2 0.6 1.0} {
             # passive loss with the tail off
@@ -17,7 +19,24 @@ source [file join [file dirname [info script]] vco_bench.tcl]
             set name [format "passive_b%d_v%02.0f" $band [expr {$vtune * 10}]]
             set goff [::bench::conductance [::bench::across $name $codes off]]
             set total [expr {$goff + $gcoil}]
-            lappend qs [expr {1.0 / ($omega * $inductance * $total)}]
+            lappend qs [expr {$susceptance / $total}]
+
+            # loss of each block at mid tune, against the passive total
+            if {$vtune == 0.6} {
+                set found [::bench::losses [format "loss_b%d" $band] $codes]
+                set shares [dict merge [dict create coil $gcoil] [dict get $found groups]]
+                set sum 0.0
+                dict for {group share} $shares {
+                    lappend table [format "loss_%s_band%d_ms" $group $band] [expr {$share * 1e3}]
+                    set sum [expr {$sum + $share}]
+                }
+                lappend table [format "loss_total_band%d_ms" $band] [expr {$total * 1e3}]
+                lappend table [format "loss_sum_ratio_band%d" $band] [expr {$sum / $total}]
+                lappend table [format "loaded_q_band%d" $band] [expr {$susceptance / $total}]
+                lappend ratios $band [expr {$sum / $total}]
+                ::bench::log [format "loss_b%d: port %.4f mS from the partition deck, passive %.4f mS" \
+                    $band [expr {[dict get $found port] * 1e3}] [expr {$goff * 1e3}]]
+            }
 
             foreach code {0 8 15} {
                 set codes [::bench::code_values $band $code $vtune]
@@ -45,5 +64,15 @@ source [file join [file dirname [info script]] vco_bench.tcl]
     ::bench::figure margin_low [tcl::mathfunc::min {*}$lows]
     ::bench::figure coil_loss_ms [expr {$gcoil * 1e3}]
     ::bench::figure loaded_q_min [tcl::mathfunc::min {*}$qs]
+    foreach {name value} $table {
+        ::bench::figure $name $value
+    }
+
+    # A share sum off the total means an element went unmeasured.
+    foreach {band ratio} $ratios {
+        if {abs($ratio - 1) > 0.05} {
+            error [format "loss shares of band %d add to %.4f of the total, not within 5%%" $band $ratio]
+        }
+    }
     ::bench::finish
 }

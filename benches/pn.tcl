@@ -13,12 +13,13 @@ set f0 4.87e9
     set omega [expr {2 * acos(-1) * $f0}]
 
     # tank capacitance from the coil, loaded Q from the passive loss with the tail off
-    lassign [::bench::coil] gcoil inductance
+    lassign [::bench::coil] gcoil inductance susceptance
     set capacitance [expr {1.0 / ($omega * $omega * $inductance)}]
     set goff [::bench::conductance [::bench::across passive $codes off]]
-    set loaded_q [expr {1.0 / ($omega * $inductance * ($goff + $gcoil))}]
+    set loaded_q [expr {$susceptance / ($goff + $gcoil)}]
 
-    set density [::bench::noise_density $codes]
+    lassign [::bench::noise_run $codes 1] density text
+    lassign [::bench::noise_shares $codes $text] shares sum
 
     # swing at the same codes, from the search where it measured this point
     set pair [::bench::known $trim $current $band 0.6]
@@ -37,5 +38,14 @@ set f0 4.87e9
     ::bench::figure swing_v $swing
     ::bench::figure trim_band $band
     ::bench::figure trim_current $current
+    dict for {group share} $shares {
+        ::bench::figure noise_share_${group}_pct $share
+    }
+    ::bench::figure noise_share_sum_pct $sum
+
+    # A sum off 100% means a device's part was lost or counted twice.
+    if {abs($sum - 100) > 1} {
+        error [format "noise shares add to %.3f%%, not within 1%% of 100%%" $sum]
+    }
     ::bench::finish
 }

@@ -8,6 +8,7 @@ namespace eval ::bench {
 lappend auto_path [file join $::bench::root lib] [file join $::bench::root trim] [file join $::bench::root measure]
 package require vco_spice
 package require vco_negres
+package require vco_loss
 
 namespace eval ::bench {
     variable stop 50e-9
@@ -289,12 +290,44 @@ proc ::bench::known {trim current band vtune} {
 # Noise current density across the drains at 4.87 GHz at these codes, in
 # A/sqrt(Hz), referred from .noise
 proc ::bench::noise_density {codes} {
+    return [lindex [noise_run $codes 0] 0]
+}
+
+# The density and, with parts, ngspice's output with every device's own
+# contribution (one point per summary)
+proc ::bench::noise_run {codes parts} {
     variable point_count
-    set control "noise v(xdut.outp,xdut.outn) Iprobe lin 1 4.87e9 4.87e9\nsetplot noise1\nlet density = inoise_spectrum\nprint density\n"
-    set body "[fixture dc $codes]\nIprobe xdut.outp xdut.outn dc 0 ac 1\n"
-    set density [lindex [::spice::take [::spice::run [deck noise $body $control]] density] 0]
+    set summary [expr {$parts ? 1 : ""}]
+    set print [expr {$parts ? "all" : "density"}]
+    set control "noise v(xdut.outp,xdut.outn) Iprobe lin 1 4.87e9 4.87e9 $summary\nsetplot noise1\nlet density = inoise_spectrum\nprint $print\n"
+    set text [::spice::run [deck noise [noise_body $codes] $control]]
+    set density [lindex [::spice::take $text density] 0]
     incr point_count
-    return $density
+    return [list $density $text]
+}
+
+proc ::bench::noise_body {codes} {
+    return "[fixture dc $codes]\nIprobe xdut.outp xdut.outn dc 0 ac 1\n"
+}
+
+# Share in percent of each device group in the output noise of noise_run
+# with parts, and the sum of the shares
+proc ::bench::noise_shares {codes text} {
+    variable root
+    set found [::loss::noise_parts $text]
+    set cells [dict create "" [::loss::elements [noise_body $codes]] \
+        vco [::loss::elements [read_text [file join $root cells vco.spice]] vco] \
+        vco_core [::loss::elements [read_text $::env(SIGNOFF_NETLIST)] vco_core]]
+    set elements {}
+    dict for {device power} [dict get $found parts] {
+        set element [::loss::owner $device $cells]
+        dict set element share [expr {100.0 * $power / [dict get $found total]}]
+        dict set element name $device
+        lappend elements $element
+    }
+    set groups {core_pair varactor gate_feed band_bank buffer source_coil tank_coil dac bias rest}
+    set shares [::loss::group $elements [list ::loss::vco_group [sections]] $groups]
+    return [list $shares [expr {100.0 * [dict get $found ratio]}]]
 }
 
 # Seeded white noise of that density across the tank, for a transient at
@@ -328,10 +361,64 @@ proc ::bench::circuit_without_coil {tail} {
 proc ::bench::across {name codes tail} {
     set dir [file join $::env(SIGNOFF_DIR) runs]
     set includes [list $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST)]
-    set text [string map {"Xdut vdd 0 iref vtune band0 band1 band2 cur0 cur1 cur2 cur3 lop lon vco" ""} [::bench::fixture dc $codes]]
-    set netlist [::bench::write_file [file join $dir $name.cir] "$text\n[::bench::circuit_without_coil $tail]"]
+    set netlist [across_netlist $name $codes $tail]
     ::bench::incr_points
     return [::negres::impedance $netlist outp outn -include $includes -dir $dir -name $name]
+}
+
+proc ::bench::across_netlist {name codes tail} {
+    set dir [file join $::env(SIGNOFF_DIR) runs]
+    set text [string map {"Xdut vdd 0 iref vtune band0 band1 band2 cur0 cur1 cur2 cur3 lop lon vco" ""} [::bench::fixture dc $codes]]
+    return [::bench::write_file [file join $dir $name.cir] "$text\n[::bench::circuit_without_coil $tail]"]
+}
+
+# Loss conductance across the drains of each block group, tail off and
+# tank coil out, from the power each absorbs. The core is taken apart line
+# by line. The port's own Re(Y) from the same run comes back as port.
+proc ::bench::losses {name codes} {
+    set dir [file join $::env(SIGNOFF_DIR) runs]
+    set includes [list $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST)]
+    set netlist [across_netlist $name $codes off]
+    ::bench::incr_points
+    set found [::loss::partition $netlist outp outn -include $includes -inside vco_core -dir $dir -name $name]
+    set groups {band_bank varactor gate_feed buffer source_coil rest}
+    set sums [::loss::group [dict get $found elements] ::bench::loss_group $groups]
+    return [dict create port [dict get $found conductance] groups $sums]
+}
+
+# The core pair, DAC and bias block count as the rest in the loss table.
+proc ::bench::loss_group {element} {
+    set group [::loss::vco_group [sections] $element]
+    if {$group in {core_pair dac bias}} {
+        return rest
+    }
+    return $group
+}
+
+# Instance names of the varactor sections in the core's schematic, which the
+# extracted core's section nodes carry (xsp0_vx)
+proc ::bench::sections {} {
+    variable root
+    variable section_names
+    if {![info exists section_names]} {
+        set section_names {}
+        foreach element [::loss::elements [read_text [file join $root cells vco_core.spice]] vco_core] {
+            if {[dict get $element model] eq "vco_varactor_section"} {
+                lappend section_names [dict get $element name]
+            }
+        }
+        if {![llength $section_names]} {
+            error "bench: no varactor section in cells/vco_core.spice"
+        }
+    }
+    return $section_names
+}
+
+proc ::bench::read_text {path} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
 }
 
 proc ::bench::conductance {pair} {
@@ -339,14 +426,16 @@ proc ::bench::conductance {pair} {
     return [expr {$real / ($real * $real + $imaginary * $imaginary)}]
 }
 
-# The tank coil's loss conductance and inductance across the drains at 4.87 GHz
+# The tank coil's loss conductance, inductance and susceptance across the
+# drains at 4.87 GHz
 proc ::bench::coil {} {
     set dir [file join $::env(SIGNOFF_DIR) runs]
     set includes [list $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST)]
     set path [write_file [file join $dir coil.cir] "Xtank outp outn vdd tank_coil\nVdd vdd 0 0\n"]
     lassign [::negres::impedance $path outp outn -include $includes -dir $dir -name coil] rcoil xcoil
     set omega [expr {2 * acos(-1) * 4.87e9}]
-    return [list [expr {$rcoil / ($rcoil * $rcoil + $xcoil * $xcoil)}] [expr {$xcoil / $omega}]]
+    set magnitude [expr {$rcoil * $rcoil + $xcoil * $xcoil}]
+    return [list [expr {$rcoil / $magnitude}] [expr {$xcoil / $omega}] [expr {$xcoil / $magnitude}]]
 }
 
 proc ::bench::incr_points {{count 1}} {

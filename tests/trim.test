@@ -445,6 +445,15 @@ case trim-search-12 {band that loses the window at the trimmed code} -setup {
         [expr {[list 0 0 0.2] in [lmap point $asked {lrange $point 0 2}]}] [askedTwice]
 } -match glob -result {1 {*band 0 does not reach 4.9 GHz inside its tune range at current code 0 (0.1008 V by extrapolation)} 1 0}
 
+case trim-search-14 {code shift of two band steps walks two bands} -setup {
+    set asked {}
+} -body {
+    set result [::trim::search {chip 5.12875e9 -20e6 0.62}]
+    set steps [dict get $result steps]
+    list [dict get $result band] [dict get $result current] [askedTwice] \
+        [string match "band at current *: band 3 moved +*, band 5 locks at * (band 4 at *), band 5 replaces band 3, * points" [lindex $steps 2]]
+} -result {5 1 0 1}
+
 case trim-search-13 {window check bounded by a count} -setup {
     set asked {}
     set saved $::trim::settings

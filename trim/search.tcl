@@ -420,10 +420,29 @@ proc ::trim::band_again {runName band current} {
     }
 
     ask run $current [list [list $neighbour $centre]]
-    set choice [choose [estimated run [list $band $neighbour] $current]]
-    if {[dict get $choice band] != $band} {
-        ask run $current [list [list $neighbour [setting tune_low]] [list $neighbour [setting tune_high]]]
-        set choice [choose [estimated run [list $band $neighbour] $current]]
+
+    # A shift of more than a band step can leave the target beyond the
+    # neighbour too. The walk goes on while the neighbour at the centre
+    # voltage still lies more than half a nominal band step short of it.
+    set target [setting target]
+    set near $band
+    while {1} {
+        set farFreq [frequency_at [measured_curve run $current $neighbour] $centre]
+        set short [expr {$move < 0 ? $target - $farFreq : $farFreq - $target}]
+        set next [expr {$move < 0 ? $neighbour - 1 : $neighbour + 1}]
+        if {$short <= [setting nominal_band_step] / 2.0 || $next < [setting band_min] || $next > [setting band_max]} {
+            break
+        }
+        set near $neighbour
+        set neighbour $next
+        ask run $current [list [list $neighbour $centre]]
+    }
+
+    set choice [choose [estimated run [list $near $neighbour] $current]]
+    set chosen [dict get $choice band]
+    if {$chosen != $band} {
+        ask run $current [list [list $chosen [setting tune_low]] [list $chosen [setting tune_high]]]
+        set choice [choose [estimated run [list $near $neighbour] $current]]
     }
 
     set chosen [dict get $choice band]
