@@ -45,6 +45,16 @@ ac lin 1 4.87e9 4.87e9
 let c = imag(1/(v(outp)-v(outn)))/(2*pi*4.87e9)
 set c_bit2 = "$&c"
 
+* band 7, every bit on
+alterparam code0=1
+alterparam code1=1
+reset
+ac lin 1 4.87e9 4.87e9
+let y = 1/(v(outp)-v(outn))
+let c_band7_ff = imag(y)/(2*pi*4.87e9)*1e15
+let loss_band7_ms = real(y)*1e3
+let q_band7 = imag(y)/real(y)
+
 let c_off_ff = $c_off*1e15
 let bit0_step_ff = ($c_bit0 - $c_off)*1e15
 let bit1_step_ff = ($c_bit1 - $c_off)*1e15
@@ -57,6 +67,9 @@ echo "bit1_step_ff = $&bit1_step_ff"
 echo "bit2_step_ff = $&bit2_step_ff"
 echo "binary_share = $&share1"
 echo "binary_share = $&share2"
+echo "c_band7_ff = $&c_band7_ff"
+echo "loss_band7_ms = $&loss_band7_ms"
+echo "q_band7 = $&q_band7"
 .endc
 
 .end

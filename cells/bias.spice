@@ -20,11 +20,12 @@ XMPc0 vp vcp pd0 vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=1 nf=8 ad=9.28 as=11.6 p
 * 5.5 kohm: 0.22 V, about 0.11 V across every main device; more starves the NMOS side at ss, -40 C
 XRp vp vcp vss sky130_fd_pr__res_high_po w=0.5 l=7.2
 
-* vbn leg, 100 uA, a replica of one DAC cell at a tail of about 0.25 V
-* DAC mirror unit: one nfet_01v8 finger of 7.5 um x 0.5 um at 25 uA. The reference here is
-* 4 fingers at 100 uA and each 0.2 mA cell of the DAC is 8 fingers (1:2).
-XMPn pdn vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=0.5 nf=20 ad=23.2 as=25.52 pd=165.8 ps=182.38
-XMPcn vbn vcp pdn vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=1 nf=20 ad=23.2 as=25.52 pd=165.8 ps=182.38
+* vbn leg, 110 uA, a replica of one DAC cell at a tail of about 0.25 V
+* DAC mirror unit: one nfet_01v8 finger of 7.5 um x 0.5 um at 27.5 uA. The reference here is
+* 4 fingers at 110 uA and each 0.22 mA cell of the DAC is 8 fingers (1:2). The 10% over
+* 0.2 mA a cell comes from the varactor ladder, so power at code 8 stays near 6.2 mW.
+XMPn pdn vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=176 l=0.5 nf=22 ad=25.52 as=27.84 pd=182.38 ps=198.96
+XMPcn vbn vcp pdn vdd sky130_fd_pr__pfet_01v8_lvt w=176 l=1 nf=22 ad=25.52 as=27.84 pd=182.38 ps=198.96
 * 1 uA/um like Mcd, so the replica tail ntrep sits at the voltage across Rc
 XMnc vbn vcn ntrep vss sky130_fd_pr__nfet_01v8_lvt w=100 l=0.15 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.38
 * one finger of the DAC switch, gate at vdd like a switch that is on
@@ -53,19 +54,20 @@ XMbuf nbuf vbuf vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 p
 XRb vdd vbias vss sky130_fd_pr__res_high_po w=0.35 l=20
 XCb vbias vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
-* varactor ladder, 0.5 mA
+* varactor ladder, 0.4 mA
 * Each resistor sets one step: R0 sets vvar0 and R1, R2 the 0.25 V steps above it.
 * The taps must take back the charge that the sections' block capacitors pass on
 * when the sources' DC rises with the swing. At 50 uA the 25 kohm taps held the
-* tuning 30 MHz off for over 100 ns; at 0.5 mA the taps are under 1.3 kohm.
-XMPv pdv vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=800 l=0.5 nf=100 ad=116 as=117.16 pd=829 ps=831.32
-XMPcv vvar2 vcp pdv vdd sky130_fd_pr__pfet_01v8_lvt w=800 l=1 nf=100 ad=116 as=117.16 pd=829 ps=831.32
-XR2 vvar2 vvar1 vss sky130_fd_pr__res_high_po w=10 l=14.7
-XR1 vvar1 vvar0 vss sky130_fd_pr__res_high_po w=10 l=14.7
-XR0 vvar0 vss vss sky130_fd_pr__res_high_po w=10 l=5.2
-XCv2 vvar2 vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-XCv1 vvar1 vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-XCv0 vvar0 vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+* tuning 30 MHz off for over 100 ns; at 0.4 mA the taps are under 1.6 kohm, with
+* 0.1 pF of decoupling each.
+XMPv pdv vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=640 l=0.5 nf=80 ad=92.8 as=95.12 pd=663.2 ps=679.78
+XMPcv vvar2 vcp pdv vdd sky130_fd_pr__pfet_01v8_lvt w=640 l=1 nf=80 ad=92.8 as=95.12 pd=663.2 ps=679.78
+XR2 vvar2 vvar1 vss sky130_fd_pr__res_high_po w=10 l=18.4
+XR1 vvar1 vvar0 vss sky130_fd_pr__res_high_po w=10 l=18.4
+XR0 vvar0 vss vss sky130_fd_pr__res_high_po w=10 l=6.5
+XCv2 vvar2 vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+XCv1 vvar1 vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+XCv0 vvar0 vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
 * start-up, input
 * The bench's 20 uA alone takes about 20 ns to charge the pin. Mi1 charges it until M0's gate

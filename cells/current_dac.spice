@@ -1,10 +1,10 @@
-* Tail current DAC, (6 + code) x 0.2 mA
+* Tail current DAC, (6 + code) x 0.22 mA
 .subckt current_dac tail vbn cur0 cur1 cur2 cur3 vdd vss
 
-* Mirror unit: one nfet_01v8 finger of 7.5 um x 0.5 um at 25 uA. The bias block's vbn
-* reference is 4 fingers at 100 uA and each 0.2 mA cell here is 8 fingers (1:2).
-* Cell mirror, 8 fingers: 3.3 uA/um keeps it in saturation down to a tail of 0.25 V
-* at ss, 125 C. Switch, 2 fingers of 5 um: about 0.1 V at 0.2 mA, placed above the
+* Mirror unit: one nfet_01v8 finger of 7.5 um x 0.5 um at 27.5 uA. The bias block's vbn
+* reference is 4 fingers at 110 uA and each 0.22 mA cell here is 8 fingers (1:2).
+* Cell mirror, 8 fingers: 3.7 uA/um keeps it in saturation down to a tail of 0.25 V
+* at ss, 125 C. Switch, 2 fingers of 5 um: about 0.1 V at 0.22 mA, placed above the
 * mirror so that the tail sees only the switch drains.
 
 * base, 6 cells always on

@@ -2,9 +2,10 @@
 .subckt lo_buffer inp inn lop lon vbuf vdd vss
 
 * input pair
-* lvt, 6 fingers of 2 um: 0.6 V differential at the gates steers most of the tail, about 17 fF a side
-XM1 lon inp tail vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=6 ad=1.74 as=2.32 pd=13.74 ps=18.32
-XM2 lop inn tail vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=6 ad=1.74 as=2.32 pd=13.74 ps=18.32
+* lvt, 4 fingers of 2 um: 0.6 V differential at the gates still steers most of the tail,
+* at about 11 fF a side on the tank
+XM1 lon inp tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
+XM2 lop inn tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
 
 * loads
 * about 345 ohm: 0.45 V differential peak at 1.2 mA, pole near 10 GHz with the divider gate and wire

@@ -20,7 +20,7 @@ LAYERS = [
 ]
 
 
-def render(cell, width=900):
+def render(cell, size=900):
     gds = Path("build/layout") / f"{cell}.gds"
     png = Path("doc") / f"{cell}_layout.png"
 
@@ -40,8 +40,11 @@ def render(cell, width=900):
     view.set_config("grid-visible", "false")
     view.zoom_fit()
 
+    # the longer side gets the full size
     box = view.active_cellview().layout().top_cell().dbbox()
-    height = round(width * box.height() / box.width())
+    width, height = size, round(size * box.height() / box.width())
+    if height > size:
+        width, height = round(size * box.width() / box.height()), size
     png.parent.mkdir(exist_ok=True)
     view.save_image_with_options(str(png), width, height, 0, 0, 0, db.DBox(), False)
     return png
