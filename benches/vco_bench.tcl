@@ -467,7 +467,11 @@ proc ::bench::finish {} {
     figure sim_points $point_count
     figure sim_decks $decks
     figure bench_seconds [expr {([clock milliseconds] - $::bench::started) / 1000.0}]
-    figure bench_cpu_seconds [cpu_seconds]
+    set cpu [cpu_seconds]
+    figure bench_cpu_seconds $cpu
+    if {$point_count > 0} {
+        figure cpu_seconds_per_point [expr {$cpu / $point_count}]
+    }
 }
 
 # Top-level error handling for a bench script

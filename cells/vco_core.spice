@@ -18,10 +18,11 @@ XC1n outn srcn sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 * femtofarad on the source takes tuning from the sections
 
 * cross coupling to the opposite drain
-* 0.26 pF against about 60 fF of gate: gate drive k near 0.8
+* 0.46 pF against about 60 fF of gate gives a gate drive k near 0.88 and a gross
+* conductance near 3.3 mS at ss_hot, code 8, where 0.26 pF gave 3.09 mS
 * Gate on the top plate, so the bottom plate's parasitic to substrate loads the drain and not the gate
-XCcp gp outn sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-XCcn gn outp sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+XCcp gp outn sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+XCcn gn outp sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 * 20 kohm gate feeds: 4 ns with Cc, and 30 uS of loss seen at the drain
 XRgp gp vbias vss sky130_fd_pr__res_high_po w=0.35 l=20
 XRgn gn vbias vss sky130_fd_pr__res_high_po w=0.35 l=20
@@ -39,9 +40,9 @@ Xsn2 srcn vtune vvar2 vss vco_varactor_section
 .subckt vco_varactor_section src vtune vvar vss
 * block capacitor 4x the section's largest C, so the series loses little of the swing
 XCb src vx sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-* 3 kohm: the section's DC returns within about 3 ns when the source's DC moves
-* with the swing, at a loss near a tenth of the coil's
-XRv vx vvar vss sky130_fd_pr__res_high_po w=0.35 l=3
+* 10 kohm: the sections load the tank with about 0.16 mS (0.19 mS at 3 kohm), and
+* the section's DC still returns within about 10 ns when the source's DC moves
+XRv vx vvar vss sky130_fd_pr__res_high_po w=0.35 l=10
 * 30 fingers at the shortest length, which gives the best Q at 4.87 GHz (5 to 8 at tt),
 * and over 200 MHz of tuning on every band of the extracted core at tt
 * m = 30 is what LVS reads as 30 drawn fingers, in one model evaluation. The copies

@@ -63,7 +63,7 @@ proc place {device name x y {turns 0} {mirror 0} args} {
 }
 
 # One section: 30 varactor fingers in one shared well, the block MIM over
-# the row, and the bias resistor at the right end. Pins vtune, vvar and vss
+# the row, and the bias resistor above the right end. Pins vtune, vvar and vss
 # leave on metal2 at the right end (x = 18), and the source is the MIM's top
 # plate (metal4).
 proc draw_varactor_section {} {
@@ -79,7 +79,7 @@ proc draw_varactor_section {} {
     place sky130_fd_pr__cap_var_lvt varactor 0 0 0 0 w 5 l 0.18 nf $fingers viagb 100 \
         dev_sub_dist 0 sub_surround 0.32 set_x_to_guard 0.6 set_y_to_guard 0.6
     place sky130_fd_pr__cap_mim_m3_1 block -1.8 7.45 0 0 w 22 l 22
-    place sky130_fd_pr__res_high_po_0p35 bias 13.0 5.2 1 0 w 0.35 l 3
+    place sky130_fd_pr__res_high_po_0p35 bias 13.0 9.6 0 0 w 0.35 l 5 nx 2
 
     # gates: both rows of poly contacts onto one metal1 loop, out to vtune
     set first [expr {-($fingers - 1) / 2.0 * $pitch}]
@@ -94,11 +94,17 @@ proc draw_varactor_section {} {
     via via1 8.67 0.8 9.27 1.4
     via via2 8.67 -0.6 9.27 0.0
     paint_rect metal2 8.67 -0.6 9.27 5.35
-    paint_rect metal2 8.67 5.05 9.8 5.35
-    via via1 9.7 5.05 11.3 5.35
+    paint_rect metal2 8.67 5.05 12.7 5.35
 
-    # vvar from the resistor's right end
-    via via1 14.7 5.05 16.3 5.35
+    # Resistor: two 5 um segments standing up, joined at the top, so vx and
+    # vvar both land on the bottom heads
+    foreach x {12.585 13.415} {
+        via via1 [expr {$x - 0.13}] 5.17 [expr {$x + 0.13}] 5.71
+    }
+    paint_rect metal1 12.46 12.045 13.54 14.15
+
+    # vvar from the right bottom head
+    paint_rect metal2 13.3 5.05 14.7 5.35
     pin vvar metal2 14.7 5.05 18.0 5.35
 
     # substrate ring to vss

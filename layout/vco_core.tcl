@@ -86,13 +86,12 @@ proc draw_half {side own other} {
     row_device M1${suffix}_inner 4.21 8.42 gn outn srcn
 
     # feedback and cross-coupling capacitors
-    hplace sky130_fd_pr__cap_mim_m3_1 C1$suffix 16.2 29.8 0 0 w 11 l 11
-    hplace sky130_fd_pr__cap_mim_m3_1 Cc$suffix 9.93 16.7 0 1 w 12 l 12
+    hplace sky130_fd_pr__cap_mim_m3_1 C1$suffix 16.2 33.8 0 0 w 11 l 11
+    hplace sky130_fd_pr__cap_mim_m3_1 Cc$suffix 11.93 18.7 0 1 w 16 l 16
 
-    # C1 top plate down to its own drain
-    set y [bus $out]
-    hrect metal4 17.0 $y 19.0 25.5
-    hvia via3 17.1 [expr {$y + 0.1}] 18.9 [expr {$y + 0.9}]
+    # C1 top plate across to the drain strap, since Cc leaves no room for a
+    # strap down its right side
+    hrect metal4 0.5 29.0 11.0 30.5
 
     # Cc: top plate to this gate, bottom plate to the opposite drain
     set y [bus $gate]
@@ -118,7 +117,7 @@ proc draw_half {side own other} {
     foreach y [lrange $::section_y 1 end] {
         hrect metal4 25.0 [expr {$y - 5.5}] 28.0 [expr {$y - 3.0}]
     }
-    hrect metal4 22.1 26.5 25.0 34.5
+    hrect metal4 22.1 30.5 25.0 38.5
 
     # varactor sections, each out to its rails
     foreach y $::section_y index {0 1 2} {
@@ -162,7 +161,7 @@ draw_half -1 p n
 set side 1
 
 # buses across the row
-foreach {net x1 x2} {gp -17.94 17.19 gn -17.19 17.94 outp -19.2 13.23 outn -13.23 19.2 srcp -22.56 13.23 srcn -13.23 22.56} {
+foreach {net x1 x2} {gp -17.94 17.19 gn -17.19 17.94 outp -13.23 13.23 outn -13.23 13.23 srcp -22.56 13.23 srcn -13.23 22.56} {
     set y [bus $net]
     paint_rect metal3 $x1 $y $x2 [expr {$y + 1.0}]
 }

@@ -192,7 +192,7 @@ case trim-setting-3 {nominal chip and search settings of the product} -body {
     lmap name {nominal_band0 nominal_band_step nominal_code_step nominal_current tune_resolution window_move} {
         dict get $productSettings $name
     }
-} -match near -result {5.06e9 69e6 7e6 1 1e-4 0.02}
+} -match near -result {5.06e9 54e6 7e6 1 1e-4 0.02}
 
 case trim-setting-2 {unknown constant} -body {
     ::trim::setting gain
@@ -453,6 +453,47 @@ case trim-search-14 {code shift of two band steps walks two bands} -setup {
     list [dict get $result band] [dict get $result current] [askedTwice] \
         [string match "band at current *: band 3 moved +*, band 5 locks at * (band 4 at *), band 5 replaces band 3, * points" [lindex $steps 2]]
 } -result {5 1 0 1}
+
+# A fast chip: 45 MHz bands, tuning steep below 0.6 V and shallow above it,
+# and the frequency 14 MHz higher a code down
+proc lopsidedChip {f0 current points} {
+    lappend ::asked {*}[lmap point $points {list $current {*}$point}]
+    lmap point $points {
+        lassign $point band vtune
+        set offset [expr {$vtune - 0.6}]
+        set tune [expr {$offset < 0 ? 290e6 * $offset : 122e6 * $offset}]
+        list [expr {$f0 - 45e6 * $band - 14e6 * ($current - 8) - $tune}] [expr {0.9 + 0.05 * $current - 0.35 * $offset}]
+    }
+}
+
+case trim-search-15 {walk judged by lock voltage where the tuning is lopsided} -setup {
+    set asked {}
+} -body {
+    set result [::trim::search {lopsidedChip 5.06e9}]
+    list [dict get $result band] [dict get $result current] [askedTwice] \
+        [string match "band at current 0: band 4 moved +112.0 MHz, band 7 locks at 0.555 V (band 6 at 0.862 V), band 7 replaces band 4, 5 points" [lindex [dict get $result steps] 2]]
+} -result {7 0 0 1}
+
+# The same fast chip whose tuning above 0.6 V flattens as the current code
+# falls, so the shape borrowed from code 8 puts a band's lock too near 0.6 V
+proc shallowChip {f0 current points} {
+    lappend ::asked {*}[lmap point $points {list $current {*}$point}]
+    lmap point $points {
+        lassign $point band vtune
+        set offset [expr {$vtune - 0.6}]
+        set above [expr {122e6 + 7.6e6 * $current}]
+        set tune [expr {$offset < 0 ? 290e6 * $offset : $above * $offset}]
+        list [expr {$f0 - 45e6 * $band - 14e6 * ($current - 8) - $tune}] [expr {0.9 + 0.05 * $current - 0.35 * $offset}]
+    }
+}
+
+case trim-search-16 {chosen band still locks short once its own ends are measured} -setup {
+    set asked {}
+} -body {
+    set result [::trim::search {shallowChip 5.05e9}]
+    list [dict get $result band] [dict get $result current] [askedTwice] \
+        [string match "band at current 0: band 4 moved +136.3 MHz, band 7 locks at 0.521 V (band 6 at 0.780 V), band 7 replaces band 4, 7 points" [lindex [dict get $result steps] 2]]
+} -result {7 0 0 1}
 
 case trim-search-13 {window check bounded by a count} -setup {
     set asked {}

@@ -422,15 +422,21 @@ proc ::trim::band_again {runName band current} {
     ask run $current [list [list $neighbour $centre]]
 
     # A shift of more than a band step can leave the target beyond the
-    # neighbour too. The walk goes on while the neighbour at the centre
-    # voltage still lies more than half a nominal band step short of it.
-    set target [setting target]
+    # neighbour too. While the neighbour still locks short of the centre on
+    # the side the walk goes, by more than walk_beyond, the next band out is
+    # measured as well.
     set near $band
     while {1} {
-        set farFreq [frequency_at [measured_curve run $current $neighbour] $centre]
-        set short [expr {$move < 0 ? $target - $farFreq : $farFreq - $target}]
+        set farPoints [lindex [dict get [estimated run [list $neighbour] $current] $neighbour] 1]
         set next [expr {$move < 0 ? $neighbour - 1 : $neighbour + 1}]
-        if {$short <= [setting nominal_band_step] / 2.0 || $next < [setting band_min] || $next > [setting band_max]} {
+        if {[llength $farPoints] < 2 || $next < [setting band_min] || $next > [setting band_max]} {
+            break
+        }
+        set short [expr {[interpolate $farPoints [setting target]] - $centre}]
+        if {$move < 0} {
+            set short [expr {-$short}]
+        }
+        if {$short <= [setting walk_beyond]} {
             break
         }
         set near $neighbour
@@ -438,11 +444,29 @@ proc ::trim::band_again {runName band current} {
         ask run $current [list [list $neighbour $centre]]
     }
 
-    set choice [choose [estimated run [list $near $neighbour] $current]]
-    set chosen [dict get $choice band]
-    if {$chosen != $band} {
-        ask run $current [list [list $chosen [setting tune_low]] [list $chosen [setting tune_high]]]
-        set choice [choose [estimated run [list $near $neighbour] $current]]
+    # The estimate borrows its shape from another code, so once the chosen
+    # band's own tune ends are known it may still lock short; then the next
+    # band out is tried too, twice at most.
+    set candidates [list $near $neighbour]
+    for {set round 0} {1} {incr round} {
+        set choice [choose [estimated run $candidates $current]]
+        set chosen [dict get $choice band]
+        if {$chosen != $band} {
+            ask run $current [list [list $chosen [setting tune_low]] [list $chosen [setting tune_high]]]
+            set choice [choose [estimated run $candidates $current]]
+            set chosen [dict get $choice band]
+        }
+        set short [expr {[dict get $choice vtune] - $centre}]
+        if {$move < 0} {
+            set short [expr {-$short}]
+        }
+        set next [expr {$move < 0 ? $chosen - 1 : $chosen + 1}]
+        if {$short <= [setting walk_beyond] || $round >= 2 || $next in $candidates \
+                || $next < [setting band_min] || $next > [setting band_max]} {
+            break
+        }
+        ask run $current [list [list $next $centre]]
+        set candidates [list $chosen $next]
     }
 
     set chosen [dict get $choice band]
