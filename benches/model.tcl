@@ -204,13 +204,42 @@ proc ::model::core_nodes {} {
                     }
                 }
             }
-            if {[string match *res* $otherType]} {
-                foreach candidate {0 1 2} {
-                    if {"vvar$candidate" in $otherNodes} {
-                        set section $candidate
+        }
+
+        # the feed may be drawn as resistor segments in series, so the
+        # resistor chain is followed from the well to its tap
+        set reached [list $well]
+        set fresh [list $well]
+        while {[llength $fresh] && $section eq ""} {
+            set next {}
+            foreach other $list {
+                lassign $other otherPath otherNodes otherType
+                if {![string match *res* $otherType]} {
+                    continue
+                }
+                set terminals [lrange $otherNodes 0 1]
+                set touching 0
+                foreach net $terminals {
+                    if {$net in $fresh} {
+                        set touching 1
+                    }
+                }
+                if {!$touching} {
+                    continue
+                }
+                foreach net $terminals {
+                    foreach candidate {0 1 2} {
+                        if {$net eq "vvar$candidate"} {
+                            set section $candidate
+                        }
+                    }
+                    if {$net ni $reached && ![string match vvar* $net]} {
+                        lappend reached $net
+                        lappend next $net
                     }
                 }
             }
+            set fresh $next
         }
         if {$side eq "" || $section eq ""} {
             error "model: can't place the varactor well $well"

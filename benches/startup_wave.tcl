@@ -53,29 +53,30 @@ proc envelope {rows bucket} {
     set current [dict get $trim current]
     set codes [::bench::code_values $band $current 0.6]
 
+    # final swing from the settled kicked-tank point, as in the startup bench
+    set pair [::bench::known $trim $current $band 0.6]
+    if {![llength $pair]} {
+        set pair [lindex [::bench::measure $current [list [list $band 0.6]]] 0]
+    }
+    set final [lindex $pair 1]
+
     set density [::bench::noise_density $codes]
 
     # supply step with white noise of that density
     set body "[::bench::fixture step $codes][::bench::noise_source $density $sample_time]"
-    set window [expr {$stop - 10 / 4.87e9}]
     set full [file join $::env(SIGNOFF_DIR) runs startup_full.dat]
     set control "save v(xdut.outp) v(xdut.outn)
 tran $step $stop 0 $step
 let vd = v(xdut.outp)-v(xdut.outn)
-meas tran vhigh max vd from=$window to=$stop
-meas tran vlow min vd from=$window to=$stop
-let final = (vhigh-vlow)/2
-let level = 0.9*final
-meas tran trise when vd=\$&level cross=1
+meas tran trise when vd=[expr {0.9 * $final}] cross=1
 let t90 = trise
-print final
 print t90
 set wr_singlescale
 set wr_vecnames
 wrdata $full vd
 "
     set text [::spice::run [::bench::deck startup_wave $body $control]]
-    lassign [::spice::take $text {final t90}] final t90
+    set t90 [::spice::take $text t90]
     incr ::bench::point_count
 
     set dir $::env(SIGNOFF_DIR)

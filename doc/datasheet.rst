@@ -44,7 +44,7 @@ Pins
      - 0 V or vdd
    * - cur0, cur1, cur2, cur3
      - input
-     - Current code, cur0 is the LSB. The tail current is (6 + code) x 0.2 mA.
+     - Current code, cur0 is the LSB. The tail current is (6 + code) x 0.22 mA.
      - 0 V or vdd
    * - lop, lon
      - output
@@ -127,9 +127,11 @@ codes to program. It runs these steps:
    0.6 V is taken.
 3. Band again at the trimmed code. The chosen band is measured at 0.6 V to
    find how far the code moved it, and so is the neighbour that the move
-   brings toward 4.87 GHz (band code one lower when the frequency fell). The
-   neighbour's tune ends are measured only if its estimated curve puts it
-   nearer 0.6 V.
+   brings toward 4.87 GHz (band code one lower when the frequency fell).
+   While a band still locks more than 0.15 V short of 0.6 V on that side,
+   the next one out is measured too, since at ff_cold the move can exceed
+   two band steps. A band's tune ends are measured only once its estimated
+   curve makes it the choice.
 4. Current again, only if step 3 changed the band.
 5. Window check. The window is found again at the final codes and, where it
    moved by more than 20 mV, its swings are measured again. A code that

@@ -28,9 +28,9 @@ that covers it. "Not yet" names the stage that will cover it.
      - negres bench at every corner: codes 0, 8 and 15, tune 0.2, 0.6 and
        1.0 V, bands 0 and 7. Rows negres_margin_mid (3 or more at code 8,
        0.6 V) and negres_margin_low (1.5 or more at code 0, the lowest code
-       the trim can pick, worst tune). negres_margin_mid misses at ss_hot
-       and ss_cold and is pending (doc/attempts). The comparison of the
-       start-up envelope with negres is not yet made.
+       the trim can pick, worst tune), both met at every corner since the
+       low-loss bank (item R4-2). The start-up envelope is compared with
+       negres by the startup bench (item R4-9).
    * - DR2
      - Tuning curve lopsided about 0.6 V at the process corners, because the
        varactor's C-V moves by about 0.11 V at ss and ff.
@@ -121,11 +121,11 @@ that covers it. "Not yet" names the stage that will cover it.
        on a 2-core machine before the drawn core, the model and the fault
        reruns. A trim took 32 to 36 points.
      - serious
-     - A trim of about 12 points (one point gives frequency and swing, the
-       band step measures the predicted band and its neighbour). Points of
-       26 ns at a 4 ps step with the trapezoidal warp taken out, after the
-       varactor wells were made to settle fast (Rv 3 kohm, 0.5 mA ladder).
-       The extracted fingers are merged back into m before simulation.
+     - A reduced trim search (one point gives frequency and swing, the
+       band step measures the predicted band and its neighbour), 12 to 19
+       points a trim. Points of 50 ns at a 7 ps step with the trapezoidal
+       warp taken out. The extracted fingers are merged back into m before
+       simulation.
      - The README's CPU table from the CI run. doc/accuracy.rst: step and
        length check at the corner that settles slowest (accuracy bench).
    * - R3-2
@@ -181,3 +181,93 @@ that covers it. "Not yet" names the stage that will cover it.
      - minor
      - Cc's gate is its first pin (top plate) in the schematic and drawing.
      - lvs of signoff/vco_core.toml.
+   * - R4-1
+     - A 'tool:' row said that the drawn blocks could only go in through the
+       unchecked netlist key.
+     - serious
+     - vco_core and band_bank go into the whole circuit through their layout
+       and extracted keys (the merged extraction), which signoff checks
+       against the schematic and Magic's capacitance before it simulates.
+       The row is gone.
+     - Every bench of signoff/vco.toml in the CI run.
+   * - R4-2
+     - negres_margin_mid read 2.30 at ss_hot, held back by a bank of Q 7 at
+       band 7 whose switch none of the attempts had changed.
+     - serious
+     - The low-loss bank (item R4-8), Cc of 0.46 pF and 10 kohm section
+       feeds, with the loss split by block (doc/loss.rst). The margin at
+       ss_hot, band 7, is 3.13 and the bank alone 0.114 mS.
+     - negres bench at every corner, with its loss table; band_bank_step
+       prints the bank's loss and Q at band 7 under a goal of 0.12 mS.
+   * - R4-3
+     - The startup bench took the final swing while the envelope still
+       rose, so t90 read a few ns early.
+     - minor
+     - The final swing is the swing of the kicked-tank point at the trimmed
+       codes and 0.6 V, which starts from the settled operating point and
+       runs 50 ns; the trim has usually measured it already, so it costs
+       nothing. The bench prints the supply-step run's own swing at its end
+       and the ratio of the two.
+     - startup bench at every corner (final_swing_v, end_over_final).
+   * - R4-4
+     - The varactor fault's lo run printed a lock voltage of -20,542 V.
+     - minor
+     - The lo bench fails with the message that no band locks inside 0.2
+       to 1.0 V, and prints no figure, when the trim rejects the chip or
+       the lock lies outside the range.
+     - Fault varactor_to_vss of signoff/vco.toml.
+   * - R4-5
+     - The model's number reader took 1a for 1 F.
+     - minor
+     - ::spice::number in lib/spice.tcl reads every SPICE scale, a to t and
+       mil, and fails on anything else.
+     - tests/spice.test, with unknown suffixes and garbled values.
+   * - R4-6
+     - The R3-1 row gave points of 26 ns at 4 ps.
+     - minor
+     - The row says what is built (50 ns at 7 ps).
+     - This table.
+   * - R4-7
+     - The stage-4 loss budget did not add up to the margin it promised.
+     - serious
+     - The margin was taken from the measured table: bank 0.114 mS, coil
+       0.719 mS (2.25 nH), sections 0.146 mS, and the gross conductance
+       raised to 3.32 mS at code 8 by Cc rather than by tail current, which
+       bought 2% for 10%.
+     - negres bench at every corner; power bench at tt (6.2 mW).
+   * - R4-8
+     - Reverse bias does not make a wider switch free; the larger bank moves
+       every band down.
+     - serious
+     - lvt switches of 25 um a unit, plates at vdd through the complement
+       when off. As extracted the all-off capacitance rose from 28 to 53 fF
+       at ss_hot, twice the plan, which put band 0 290 MHz low. The plan was
+       re-centred with the tank coil (2.25 nH a half) and the trim's search
+       walks further where the code shift and the lopsided tuning at ff_cold
+       call for it (doc/failures.rst).
+     - band bench at every corner; the crossings' band run at ss_cold under
+       8 samples (doc/crossings.rst).
+   * - R4-9
+     - The envelope check can't be read from the supply step.
+     - serious
+     - A 5 ns transient at 7 ps from the settled operating point at the
+       trimmed codes, kicked by about 1 mV, with the growth rate fitted to
+       the half-cycle peaks between 3 and 100 mV (measure/envelope.tcl),
+       against (gross - loss)/(2 C) from negres at the same codes.
+     - startup bench at every corner, [[goal]] on growth_ratio within 0.67
+       to 1.5.
+   * - R4-10
+     - Capacitance-only extraction hides the switch's contacts.
+     - serious
+     - Every source and drain stripe contacted over its width, via arrays
+       at each level. The count gives 10.06 ohm a unit, over the 5 ohm aim,
+       and 0.128 mS for the bank at ss_hot with them (doc/loss.rst).
+     - layout/contact_count.py on the drawing; pending row
+       band_bank_contacts.
+   * - R4-11
+     - No CPU room for the larger bank, and a redundant pull-down network.
+     - minor
+     - Resistors to the complement alone (three inverters in the bank).
+       Every bench prints its CPU per point.
+     - The README's CPU table from the CI run; doc/loss.rst gives the CPU
+       per point before and after.

@@ -183,3 +183,57 @@ error at tt from 0.69% to 1.04%, because the model still lacks about 3 fF a
 side of core capacitance that the small-signal loads happened to cover. The
 loads stay small-signal values at 4.87 GHz, and the missing core capacitance
 is not yet found.
+
+The low-loss bank put the band plan 290 MHz low
+-----------------------------------------------
+The bank was re-sized on its schematic (25 um lvt switch and 3.3 um MIM a
+unit, plates reverse-biased), where its all-off capacitance rose by about
+9 fF across the tank. As drawn and extracted it rose from 28.1 to 53.2 fF
+at ss_hot (band_bank_step bench). Most of the difference is wiring that
+the schematic does not hold: the ten source and drain stripes of each
+switch couple bp to bn by about 4.9 fF a unit, and the gate bars, band bus
+and plate straps add about 5 fF a plate. With the 2.5 nH coil, band 0 at
+tt, code 8 and 0.6 V fell from 5058 to 4770 MHz, and at ss_hot no band
+reached 4.87 GHz (band bench, extracted core and bank). The fixed
+capacitance goes with the switch width that the loss needs, so the bank
+could not give it back. The plan was re-centred with the tank coil, now
+2.25 nH a half at the same Q, which costs about 0.07 mS of coil loss.
+
+More tail current bought little gross conductance
+-------------------------------------------------
+Taking 0.1 mA from the varactor ladder for 10% more tail current raised the
+core's gross conductance at ss_hot, code 8, by only 2% (3.03 to 3.09 mS),
+and code 15 gives just 5% more than code 8 for 50% more current (negres
+bench, extracted core, schematic bank). The margin was then found in the
+gate drive and the loss instead: Cc of 0.46 pF raised the gross conductance
+by about 3%, and 10 kohm section feeds cut the sections' loss across the
+tank by about 0.03 mS. A smaller C1 was tried for frequency and cost 14% of
+the tuning range at ss_hot, so C1 stays at 0.22 pF.
+
+The trim stopped at ff_cold after the current step
+--------------------------------------------------
+At ff_cold the band moves up by 110 to 140 MHz from code 8 to code 0,
+more than two band steps, and the tuning above 0.6 V is only about 47 MHz
+at the trimmed code. The search looked at one neighbour at the trimmed
+code, or judged the walk by the frequency at 0.6 V, and so kept a band
+whose 4.87 GHz point lay near 0.85 V; that band could not reach 4.84 GHz
+and the trim stopped (band bench at ff_cold while re-centring). The walk
+now goes on while the band locks more than 0.15 V short of 0.6 V on the
+side the shift points to, and looks once more after the chosen band's own
+tune ends are measured. The trim tests hold both cases with mock chips of
+that shape.
+
+Raising the varactor taps moved the window at ss_cold
+-----------------------------------------------------
+To even out the tuning at ff_cold, the ladder was raised by 0.045 V. At
+ss_cold the tuning below 0.6 V fell from 90 to 66 MHz and at ss_hot to
+59 MHz, under the 70 MHz that the window needs under mismatch, while
+ff_cold still failed where the grid fell badly (band bench, design runs).
+The ladder stays where it was.
+
+The start-up envelope fit had too few peaks
+-------------------------------------------
+The small-signal envelope grows about 2.6 times a cycle, so only four cycle
+peaks fall between 3 and 100 mV, the least the fit accepts (startup bench
+at tt and ss_cold, design runs). The fit now takes the largest magnitude
+of each half cycle, which gives seven or eight points.

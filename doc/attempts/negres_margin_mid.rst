@@ -119,3 +119,37 @@ with the figure of the drawn core (2.30 at ss_hot). Band 7 is worst because
 the bank's switches add about 0.35 mS there. Wider switches took that down
 (attempt 2) at the cost of band range, and they are the next thing to try
 together with the present core.
+
+With the low-loss bank
+----------------------
+
+The loss table of the negres bench (doc/loss.rst) showed the bank at band 7
+losing 0.40 mS at ss_hot, 62% of the coil, and the varactor sections 0.19
+mS. The bank was redesigned (lvt switches of 25 um a unit, plates
+reverse-biased when off) and redrawn, and the band plan re-centred with a
+2.25 nH tank coil. The runs below are the negres bench at ss_hot on the
+extracted core and bank, made while designing. Figures marked "edited" come
+from copies of the extracted core netlist with the named sizes changed,
+before they were drawn.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Margin, ss_hot (band 7)
+     - Gross at code 8
+   * - new bank extracted, 2.5 nH, Cc 0.35 pF (edited), 10% more tail
+     - 3.12
+     - 3.23 mS
+   * - the same with the 2.2 nH coil that re-centres the plan
+     - 2.87
+     - 3.23 mS
+   * - Cc 0.46 pF, 10 kohm feeds, smaller buffer pair (edited)
+     - 3.06
+     - 3.31 mS
+   * - as drawn, 2.25 nH coil
+     - 3.13
+     - 3.32 mS
+
+The row is met at every corner (3.13 at ss_hot and 3.74 at ss_cold in the
+last runs), so it has left signoff/pending.

@@ -16,7 +16,7 @@ Sub-1V Supply Voltage Operation" (M.-Y. Jeon and K.-T. Kim, Section II).
 ```
                  vdd
                   |
-          tank_coil (2 x 2.5 nH, centre tap at vdd, Q = 10)
+          tank_coil (2 x 2.25 nH, centre tap at vdd, Q = 10)
            |                      |
    outp ---+---- band_bank -------+--- outn      band0..2
            |                      |
@@ -28,7 +28,7 @@ Sub-1V Supply Voltage Operation" (M.-Y. Jeon and K.-T. Kim, Section II).
       source_coil (7 nH)     source_coil
            +---------+------------+
                      | tail
-                current_dac  (6 + code) x 0.2 mA  cur0..3, vbn
+                current_dac  (6 + code) x 0.22 mA  cur0..3, vbn
                      |
                     vss
 
@@ -40,7 +40,8 @@ Sub-1V Supply Voltage Operation" (M.-Y. Jeon and K.-T. Kim, Section II).
 
 The datasheet (doc/datasheet.rst) is written for the radio's designers: pins,
 operating conditions, the trim procedure, results with their runs, and
-plots. doc/records.rst holds the long records on the Verilog-A model.
+plots. doc/records.rst holds the long records on the Verilog-A model, and
+doc/loss.rst the tank's loss and noise split by block.
 
 Figures from `signoff run` of CI (.ci/run on a clean clone). In the whole
 circuit (signoff/vco.toml) the core and the band bank are their layouts,
@@ -96,8 +97,9 @@ doc/vco_core_layout.png and doc/band_bank_layout.png.
 Band code up adds capacitance and lowers the frequency. Tune voltage up
 lowers the frequency too, because the varactor gates sit on vtune and their
 wells on the section nodes. The trim procedure (trim/procedure.tcl, fed by the search in trim/search.tcl) and the
-negative-resistance measurement (measure/negres.tcl) are product code with
-their own unit tests.
+negative-resistance measurement (measure/negres.tcl), the loss split
+(measure/loss.tcl) and the envelope fit (measure/envelope.tcl) are product
+code with their own unit tests.
 
 ## Use
 
