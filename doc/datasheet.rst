@@ -92,10 +92,12 @@ Operation
 ---------
 
 In the curves run of `make plots` (tt, 1.2 V, 27 C, current code 8) the
-eight bands step down by 68.8 MHz each on average at 0.6 V tune, from
-5058.3 MHz for band 0 to 4576.7 MHz for band 7. Each band tunes over 223
-(band 7) to 277 MHz (band 0) between 0.2 and 1.0 V, and bands 1 to 4 all
-reach 4.87 GHz. The trim picks the band whose 4.87 GHz point lies nearest
+eight bands step down by 52.1 MHz each on average at 0.6 V tune, from
+5017.8 MHz for band 0 to 4653.3 MHz for band 7. Each band tunes over 215
+(band 7) to 249 MHz (band 0) between 0.2 and 1.0 V, and bands 1 to 4 all
+reach 4.87 GHz. At the trimmed current code the bands sit higher, by about
+20 MHz at tt and up to 140 MHz at ff_cold, where the swing is largest, so
+the trim picks band 1 at ss_hot and band 6 at ff_cold. The trim picks the band whose 4.87 GHz point lies nearest
 0.6 V, which leaves the loop tune range on both sides of lock.
 
 The current code sets the swing. The trim takes the lowest code whose tank
@@ -220,24 +222,25 @@ frequency from a table of ``band -> {{vtune frequency} ...}``.
 window_low, window_high, centre, swing and so on).
 
 A search takes 11 to 18 points on the mock chips of the unit tests
-(tests/trim.test, `make unit`). On the whole circuit at tt it took
-16 points in both the lo_wave and the startup_wave run of `make plots`.
+(tests/trim.test, `make unit`). On the whole circuit it took 12 to 19
+points in the band benches at the four corners, and 14 points in both the
+lo_wave and the startup_wave run of `make plots` at tt.
 
 As an example, these are the steps of the lo_wave run (tt, 1.2 V, extracted
-core and bank). At code 8 band 3 locks at 0.502 V. Code 0 already gives
-0.740 V of swing, and at code 0 band 3 has moved down by 21.5 MHz, so band 2
-(0.705 V) is now nearer 0.6 V than band 3 (0.438 V) and replaces it:
+core and bank). At code 8 band 3 locks at 0.543 V. Code 0 already gives
+0.887 V of swing, and at code 0 band 3 has moved up by 19.7 MHz, which
+leaves its lock at 0.610 V, still nearer 0.6 V than band 4 (0.404 V), so
+band 3 holds:
 
 .. code-block:: text
 
-   band at current 8: predicted bands 2 3, bracketing bands 2 3 over 0.2 to 1.0 V, band 3 locks at 0.502 V (band 2 at 0.716 V), window 0.591 to 0.414 V, 6 points
-   current on band 3: codes 1 at 0.446 to 0.270 V pass, 0 at 0.556 to 0.376 V pass, code 0 (0.740 V), 4 points
-   band at current 0: band 3 moved -21.5 MHz, band 2 locks at 0.705 V (band 3 at 0.438 V), band 2 replaces band 3, 3 points
-   current on band 2: codes 0 at 0.833 to 0.584 V pass, code 0 (0.822 V), 2 points
-   window of band 2: 0.803 to 0.584 V, code 0 retaken at 0.803 to 0.584 V, code 0 kept (0.822 V), 1 point
+   band at current 8: predicted bands 3 4, bracketing bands 2 3 over 0.2 to 1.0 V, band 3 locks at 0.543 V (band 2 at 0.721 V), window 0.646 to 0.445 V, 7 points
+   current on band 3: codes 1 at 0.481 to 0.284 V pass, 0 at 0.747 to 0.538 V pass, code 0 (0.887 V), 4 points
+   band at current 0: band 3 moved +19.7 MHz, band 3 locks at 0.610 V (band 4 at 0.404 V), band 3 holds, 1 point
+   window of band 3: 0.721 to 0.504 V, code 0 retaken at 0.721 to 0.504 V, code 0 kept (0.882 V), 2 points
 
-The chip is programmed with band 2 and current code 0, and the loop locks
-between 0.584 V (4.90 GHz) and 0.803 V (4.84 GHz).
+The chip is programmed with band 3 and current code 0, and the loop locks
+between 0.504 V (4.90 GHz) and 0.721 V (4.84 GHz).
 
 Results
 -------
@@ -429,21 +432,23 @@ Plots
 
 .. figure:: startup_tt.png
 
-   Tank voltage after a supply step to 1.14 V at the trimmed codes (band 2,
+   Tank voltage after a supply step to 1.14 V at the trimmed codes (band 3,
    current code 0), tt, 27 C, with seeded noise across the tank sized from
    .noise. Each period's lowest and highest value is drawn, so the carrier
    itself is not resolved. From the startup_wave run of `make plots`
-   (extracted core and bank): 90% of the final swing of 0.787 V at 50.0 ns.
-   The envelope rises quickly to about 0.5 V near 36 ns and then creeps up
-   to its final value.
+   (extracted core and bank): 90% of the settled swing of 0.885 V at
+   44.4 ns. The settled swing is that of the kicked-tank point at the same
+   codes, which starts from the settled operating point. Most of the time
+   is the bias and the tail settling after the supply step, since the
+   envelope itself grows e-fold in about 0.2 ns.
 
 .. figure:: lo_tt.png
 
-   Tank and LO at the trimmed codes (band 2, current code 0), 0.6 V tune,
+   Tank and LO at the trimmed codes (band 3, current code 0), 0.6 V tune,
    tt, 1.2 V, 27 C, over the last five periods of a 50 ns kicked-tank point.
    From the lo_wave run of `make plots` (extracted core and bank): the LO
-   reads 0.490 V differential peak at the divider gates and the tank
-   0.826 V, at 4894.8 MHz.
+   reads 0.482 V differential peak at the divider gates and the tank
+   0.897 V, at 4871.7 MHz.
 
 .. figure:: vco_core_layout.png
 

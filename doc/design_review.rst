@@ -84,7 +84,7 @@ that covers it. "Not yet" names the stage that will cover it.
      - The varactor fault is aimed at the band rows and the band1/band2 swap
        at the model row.
      - The trim fault is caught by the trim tests, the varactor fault by
-       lo_lock (item R3-6), the Cc fault by lvs of vco_core and the band
+       negres_margin_mid (item R3-6), the Cc fault by lvs of vco_core and the band
        swap by the model row. At tt the swap read 3.65% on band 2, 3.59%,
        2.25% and 2.22% on bands 3 to 5, and left bands 0, 1, 6 and 7 at
        their clean error (model bench on a patched copy).
@@ -171,11 +171,13 @@ that covers it. "Not yet" names the stage that will cover it.
      - serious
      - The fault puts the varactor's gate on vss inside the section cell
        (schematic and drawing alike, so the layout still matches), which
-       stops all six sections. It is aimed at lo_lock.
-     - Fault varactor_to_vss of signoff/vco.toml. In one run of the lo
-       bench at tt on a patched copy, the trim rejected the chip, lo_lock
-       read -20,542 V by extrapolation from band 5, which no longer tunes,
-       and lo_swing was not measured. No other bench was run on the copy.
+       stops all six sections. It was aimed at lo_lock, and now at
+       negres_margin_mid (item R4-4).
+     - Fault varactor_to_vss of signoff/vco.toml. The lo bench on a
+       patched copy now stops with "no band locks inside 0.2 to 1.0 V"
+       (item R4-4), so the fault is aimed at negres_margin_mid, which reads
+       2.95 at ss_hot with it against 3.13 without (negres bench on a
+       patched copy, at each corner).
    * - R3-7
      - Cc had its top plate on the drain, against the layout plan.
      - minor
@@ -214,8 +216,10 @@ that covers it. "Not yet" names the stage that will cover it.
      - minor
      - The lo bench fails with the message that no band locks inside 0.2
        to 1.0 V, and prints no figure, when the trim rejects the chip or
-       the lock lies outside the range.
-     - Fault varactor_to_vss of signoff/vco.toml.
+       the lock lies outside the range. A bench that stops is no catch for
+       a fault, so the varactor fault now aims at negres_margin_mid.
+     - Fault varactor_to_vss of signoff/vco.toml (its lo run on a patched
+       copy stopped with that message).
    * - R4-5
      - The model's number reader took 1a for 1 F.
      - minor
