@@ -57,7 +57,7 @@ proc ::model::kept {deck name count width} {
         error "model: $deck wrote no $name values"
     }
     set rows {}
-    foreach line [split [string trim [read_text $path]] \n] {
+    foreach line [split [string trim [::spice::read_source $path model]] \n] {
         set row [lrange [regexp -all -inline {\S+} $line] 1 end]
         if {[llength $row] != $width} {
             error "model: $deck.$name.txt has the row '$line', expected $width values"
@@ -75,17 +75,10 @@ proc ::model::kept {deck name count width} {
     return $rows
 }
 
-proc ::model::read_text {path} {
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
 # A netlist with its .include lines read in place
 proc ::model::netlist_text {path} {
     set lines {}
-    foreach line [split [read_text $path] \n] {
+    foreach line [split [::spice::read_source $path model] \n] {
         if {[regexp -nocase {^\s*\.include\s+"?([^"\s]+)"?} $line -> included]} {
             if {[file pathtype $included] ne "absolute"} {
                 set included [file join [file dirname $path] $included]
@@ -808,7 +801,7 @@ let np_im = -imag(i(vn))
 
 # Estimated wire loads of the top level, read from its capacitors to vss
 proc ::model::wires {} {
-    set cells [subcircuits [read_text [file join $::bench::root cells vco.spice]]]
+    set cells [subcircuits [::spice::read_source [file join $::bench::root cells vco.spice] model]]
     set found [dict create outp 0 outn 0 srcp 0 srcn 0 tail 0]
     foreach words [dict get $cells vco lines] {
         if {[string index [lindex $words 0] 0] ne "c"} {

@@ -78,7 +78,6 @@ proc ::bench::fixture {{supply dc} {codes {}}} {
     }
     append text {
 
-
 * supply through 1 ohm
 }
     if {$supply eq "step"} {
@@ -316,8 +315,8 @@ proc ::bench::noise_shares {codes text} {
     variable root
     set found [::loss::noise_parts $text]
     set cells [dict create "" [::loss::elements [noise_body $codes]] \
-        vco [::loss::elements [read_text [file join $root cells vco.spice]] vco] \
-        vco_core [::loss::elements [read_text $::env(SIGNOFF_NETLIST)] vco_core]]
+        vco [::loss::elements [::spice::read_source [file join $root cells vco.spice] bench] vco] \
+        vco_core [::loss::elements [::spice::read_source $::env(SIGNOFF_NETLIST) bench] vco_core]]
     set elements {}
     dict for {device power} [dict get $found parts] {
         set element [::loss::owner $device $cells]
@@ -402,7 +401,7 @@ proc ::bench::sections {} {
     variable section_names
     if {![info exists section_names]} {
         set section_names {}
-        foreach element [::loss::elements [read_text [file join $root cells vco_core.spice]] vco_core] {
+        foreach element [::loss::elements [::spice::read_source [file join $root cells vco_core.spice] bench] vco_core] {
             if {[dict get $element model] eq "vco_varactor_section"} {
                 lappend section_names [dict get $element name]
             }
@@ -412,13 +411,6 @@ proc ::bench::sections {} {
         }
     }
     return $section_names
-}
-
-proc ::bench::read_text {path} {
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
 }
 
 proc ::bench::conductance {pair} {

@@ -40,7 +40,7 @@ Xsn2 srcn vtune vvar2 vss vco_varactor_section
 .subckt vco_varactor_section src vtune vvar vss
 * block capacitor 4x the section's largest C, so the series loses little of the swing
 XCb src vx sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-* 10 kohm: the sections load the tank with about 0.16 mS (0.19 mS at 3 kohm), and
+* 10 kohm: the sections load the tank with about 0.15 mS (0.19 mS at 3 kohm), and
 * the section's DC still returns within about 10 ns when the source's DC moves
 XRv vx vvar vss sky130_fd_pr__res_high_po w=0.35 l=10
 * 30 fingers at the shortest length, which gives the best Q at 4.87 GHz (5 to 8 at tt),

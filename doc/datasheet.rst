@@ -289,31 +289,31 @@ described in "Frequency accuracy of the kicked-tank points".
      - Source
    * - band_low, chosen band's lowest frequency over 0.2 to 1.0 V
      - 4840 MHz max
-     - 4816.9 MHz
+     - 4799.4 MHz
      - ff_cold
-     - 4721.1 to 4816.9 MHz
+     - 4756.6 to 4799.4 MHz
      - met
      - CI vco
      - extracted core and bank
    * - band_high, chosen band's highest frequency over 0.2 to 1.0 V
      - 4900 MHz min
-     - 4934.1 MHz
+     - 4950.9 MHz
      - ss_cold
-     - 4934.1 to 5022.4 MHz
+     - 4950.9 to 4983.6 MHz
      - met
      - CI vco
      - extracted core and bank
-   * - startup, 90% of final swing after a supply step at 1.14 V
+   * - startup, 90% of the settled swing after a supply step at 1.14 V
      - 100 ns max
-     - 56.5 ns
+     - 53.6 ns
      - ss_cold
-     - 44.5 to 56.5 ns
+     - 37.8 to 53.6 ns
      - met
      - CI vco
      - extracted core and bank
    * - swing, tank differential peak, trimmed code
      - 0.6 V min
-     - 0.659 V
+     - 0.759 V
      - ss_hot
      - ss_hot only
      - met
@@ -321,23 +321,23 @@ described in "Frequency accuracy of the kicked-tank points".
      - extracted core and bank
    * - swing_mismatch, as swing with 8 fixed-seed mismatch samples
      - 0.6 V min
-     - 0.624 V
+     - 0.686 V
      - ss_hot, sample 1
-     - 0.624 to 0.691 V
+     - 0.686 to 0.791 V
      - met
      - CI vco
      - extracted core and bank
    * - pushing, 1.14 to 1.26 V at fixed codes and 0.6 V tune
      - 200 MHz/V max
-     - 63.0 MHz/V
+     - 91.5 MHz/V
      - ss_cold
-     - 38.0 to 63.0 MHz/V
+     - 37.7 to 91.5 MHz/V
      - met
      - CI vco
      - extracted core and bank
    * - power, current code 8, whole macro from the supply
      - 7 mW max
-     - 5.96 mW
+     - 6.21 mW
      - tt
      - tt only
      - met
@@ -345,15 +345,15 @@ described in "Frequency accuracy of the kicked-tank points".
      - extracted core and bank
    * - lo_swing, LO differential peak at the divider gates
      - 0.3 V min
-     - 0.452 V
+     - 0.449 V
      - ff_cold
-     - 0.452 to 0.519 V
+     - 0.449 to 0.513 V
      - met
      - CI vco
      - extracted core and bank
    * - lo_lock, tune voltage that puts the trimmed LO at 4.87 GHz
      - 0.4 to 0.8 V
-     - 0.690 V
+     - 0.606 V
      - tt
      - tt only
      - met
@@ -361,49 +361,57 @@ described in "Frequency accuracy of the kicked-tank points".
      - extracted core and bank
    * - model, Verilog-A model frequency against the transistors, every band code at 0.6 V
      - 1% max
-     - 0.875%
+     - 0.955%
      - ss_hot
-     - 0.535 to 0.875%
+     - 0.646 to 0.955%
      - met
      - CI vco
      - model against extracted core and bank
    * - phase_noise (stretch), at 1 MHz offset
      - -110 dBc/Hz max
-     - -106.8 dBc/Hz
+     - -108.7 dBc/Hz
      - ss_hot
-     - -110.3 to -106.8 dBc/Hz
-     - missed, estimate
+     - -111.4 to -108.7 dBc/Hz
+     - missed at ss_hot, estimate
      - CI vco
      - extracted core and bank
    * - negres_margin_mid, start-up margin at code 8 and 0.6 V
      - 3 min
-     - 2.30
+     - 3.13
      - ss_hot
-     - 2.30 to 4.34
-     - missed, pending
+     - 3.13 to 4.93
+     - met
      - CI vco
      - extracted core and bank
    * - negres_margin_low, start-up margin at code 0 and worst tune
      - 1.5 min
-     - 1.67
+     - 2.41
      - ss_hot
-     - 1.67 to 2.95
+     - 2.41 to 3.45
+     - met
+     - CI vco
+     - extracted core and bank
+   * - startup_growth_ratio, envelope growth after a 1 mV kick over (gross - loss)/(2 C)
+     - 0.67 to 1.5
+     - 0.964
+     - ss_hot
+     - 0.964 to 0.986
      - met
      - CI vco
      - extracted core and bank
    * - gross_negres, core alone with the code-8 tail
      - 2.8 mS min
-     - 3.05 mS
+     - 3.28 mS
      - ss_hot
-     - 3.05 to 3.62 mS
+     - 3.28 to 3.98 mS
      - met
      - CI vco_core
      - extracted core
    * - binary_share, band bank alone
      - 0.95 to 1.15
-     - not recorded
-     -
-     -
+     - 1.032
+     - ss_hot
+     - 1.032 to 1.045
      - met
      - CI band_bank
      - extracted bank
@@ -412,13 +420,17 @@ Note that the power figure includes the bias block, so it bounds the core
 plus buffer power from above. The start-up margins are the gross negative
 conductance across the drains over the total tank loss, from small-signal AC
 at 4.87 GHz with the tank coil taken out and every other load in place (the
-loss read with the tail current off). They are the project's own rows, not
-the specification's. The phase noise is a Leeson-type estimate: the noise
-current across the drains comes from .noise at the operating point, because
-ngspice has no periodic noise analysis. It is a stretch row and gates
-nothing. The mismatch samples overstate a varactor section's mismatch by
-about 5.5 times, because a section's 30 fingers are one instance with m and
-so share one draw.
+loss read with the tail current off). They and startup_growth_ratio are the
+project's own rows, not the specification's. In the same CI runs the band
+bank alone loses 0.114 mS at band 7 and ss_hot (Q 28.6) and 0.051 mS at tt,
+and the loaded Q across the drains is 6.78 at ss_hot, band 7, and 7.4 or
+more at the bands the trim picks (band 1 at ss_hot, 2 at ss_cold, 3 at tt
+and 6 at ff_cold). The loss of each block is in doc/loss.rst. The phase
+noise is a Leeson-type estimate: the noise current across the drains comes
+from .noise at the operating point, because ngspice has no periodic noise
+analysis. It is a stretch row and gates nothing. The mismatch samples
+overstate a varactor section's mismatch by about 5.5 times, because a
+section's 30 fingers are one instance with m and so share one draw.
 
 Plots
 -----
@@ -463,22 +475,16 @@ Pending items
 
 These items are still open:
 
-- negres_margin_mid misses its limit of 3 at ss_hot (2.30) and ss_cold
-  (2.89), both on band 7 of the extracted core. Three attempts traded band
-  coverage for it and are recorded in "negres_margin_mid at ss_hot and
-  ss_cold". The macro still starts at every corner (startup row).
-- The time constant of the start-up envelope has not yet been compared with
-  the start-up margin.
-- The stretch row phase_noise reads -106.8 dBc/Hz at ss_hot against
-  -110 dBc/Hz (a Leeson-type estimate at the trimmed codes, CI vco,
-  extracted core and bank). It gates nothing.
+- The contacts and vias on each band bank unit's RF path add 10.06 ohm by
+  the kit's contact figures, twice the aim of 5 ohm, because a 25 um
+  switch holds only 42 licons a side. Counted in, the bank alone would lose
+  0.128 mS at band 7 and ss_hot instead of 0.114 mS (doc/loss.rst). The
+  signed-off figures come from capacitance-only extraction and leave them
+  out.
+- The stretch row phase_noise misses -110 dBc/Hz at some corners (a
+  Leeson-type estimate at the trimmed codes, see Results). It gates
+  nothing.
 - Magic's DRC rule licon.16 flags every finger of the kit's varactor in
   vco_core as an uncontacted tap. This is a tool item: the KLayout deck
   passes, and the project's own tap check (`make taps`) finds every tap
   contacted.
-- The whole circuit does not take the drawn blocks through signoff's layout
-  key, which hands every varactor and transistor finger over as its own
-  instance and made each point about 50 times slower. It takes the same
-  capacitance-only extraction with parallel fingers merged into m
-  (`make extracted`), and LVS of the vco_core and band_bank configurations
-  ties that extraction to the schematic. This is a tool item too.

@@ -20,9 +20,10 @@ that covers it. "Not yet" names the stage that will cover it.
        varactor Q near 2 and the other loads, the lowest trimmed codes had a
        margin near 1.
      - serious
-     - 2.5 nH a side. Varactor fingers at the shortest length (Q 5 to 8 at
-       tt). A 48 um pair, C1 of 0.22 pF against the sections, so n is small,
-       and the gate drive k near 0.8 from a 0.26 pF Cc. The negres bench
+     - 2.5 nH a side, now 2.25 nH (item R4-8). Varactor fingers at the
+       shortest length (Q 5 to 8 at tt). A 48 um pair, C1 of 0.22 pF
+       against the sections, so n is small, and the gate drive k near 0.88
+       from a 0.46 pF Cc (0.26 pF until item R4-2). The negres bench
        reads the gross negative conductance across the drains over the
        total tank loss (item R3-3).
      - negres bench at every corner: codes 0, 8 and 15, tune 0.2, 0.6 and
@@ -46,7 +47,7 @@ that covers it. "Not yet" names the stage that will cover it.
      - Band coverage short at cap high and cap low, since MIM edge and area
        both move.
      - serious
-     - The MIM share of the tank is set by the 2.5 nH coil. With the core
+     - The MIM share of the tank is set by the coil (2.5 nH then, 2.25 nH now). With the core
        and bank extracted, the bank spans 5.06 to 4.58 GHz at tt, code 8 and
        0.6 V, 5.08 to 4.51 GHz at ss_cold and 5.06 to 4.65 GHz at ff_cold,
        and band 0 reaches 5.19 GHz at 0.2 V at ss_cold and band 7 4.57 GHz
@@ -200,7 +201,8 @@ that covers it. "Not yet" names the stage that will cover it.
        feeds, with the loss split by block (doc/loss.rst). The margin at
        ss_hot, band 7, is 3.13 and the bank alone 0.114 mS.
      - negres bench at every corner, with its loss table; band_bank_step
-       prints the bank's loss and Q at band 7 under a goal of 0.12 mS.
+       prints the bank's loss and Q at band 7 (0.114 mS and Q 28.6 at
+       ss_hot in CI).
    * - R4-3
      - The startup bench took the final swing while the envelope still
        rose, so t90 read a few ns early.
@@ -258,8 +260,10 @@ that covers it. "Not yet" names the stage that will cover it.
        trimmed codes, kicked by about 1 mV, with the growth rate fitted to
        the half-cycle peaks between 3 and 100 mV (measure/envelope.tcl),
        against (gross - loss)/(2 C) from negres at the same codes.
-     - startup bench at every corner, [[goal]] on growth_ratio within 0.67
-       to 1.5.
+     - startup bench at every corner, with the ratio held to 0.67 to 1.5 by
+       the project's row startup_growth_ratio (a [[goal]] bounds only the
+       run's row and cell figures, so it could not take a bench figure).
+       0.964 to 0.986 in CI.
    * - R4-10
      - Capacitance-only extraction hides the switch's contacts.
      - serious

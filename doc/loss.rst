@@ -205,8 +205,9 @@ CPU per point
 -------------
 
 Each bench prints its CPU per point (bench_cpu_seconds over sim_points).
-The band bench at tt took 6.38 s a point on the design before this stage
-and 7.7 s a point on the design as built (design runs, 20 and 14 points),
-so each whole-circuit point costs about a fifth more with the larger Cc,
-the longer section feeds and the redrawn bank. The CPU of the whole run is
-in the README.
+In CI the band bench took 7.8 s a point over the four corners, against
+7.7 s in the CI run of the design before this stage, so the larger Cc, the
+longer section feeds and the redrawn bank cost no CPU worth counting. The
+README gives the table for every bench. A point costs less on an idle
+machine (6.4 s for the old design at tt, run alone), so only runs under the
+same load compare.

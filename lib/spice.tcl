@@ -95,3 +95,26 @@ proc ::spice::count {} {
     variable runs
     return $runs
 }
+
+# A readable file's text, or an error that names the caller
+proc ::spice::read_source {file who} {
+    if {![file isfile $file] || ![file readable $file]} {
+        error "$who: cannot read '$file'"
+    }
+    set handle [open $file]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+# A new run folder under the working folder, prefix.pid.count
+proc ::spice::fresh_folder {prefix} {
+    for {set count 1} {$count <= 1000} {incr count} {
+        set folder [file join [pwd] $prefix.[pid].$count]
+        if {![file exists $folder]} {
+            file mkdir $folder
+            return $folder
+        }
+    }
+    error "$prefix: no free run folder under [pwd]"
+}

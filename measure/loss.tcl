@@ -6,7 +6,6 @@ package provide vco_loss 1.0
 
 namespace eval ::loss {
     variable defaultFrequency 4.87e9
-    variable decks 0
     namespace export partition elements group vco_group noise_parts owner
 }
 
@@ -48,10 +47,10 @@ proc ::loss::partition {netlist plus minus args} {
     if {$plus eq $minus} {
         error "loss: port '$plus' to '$minus' is shorted"
     }
-    set top [ReadSource $netlist]
+    set top [::spice::read_source $netlist loss]
     set texts [dict create]
     foreach file $includes {
-        dict set texts $file [ReadSource $file]
+        dict set texts $file [::spice::read_source $file loss]
     }
     set topLines [Lines $top $netlist]
     set nodes {}
@@ -96,7 +95,7 @@ proc ::loss::partition {netlist plus minus args} {
 
     # instrumented copies
     if {$dir eq ""} {
-        set dir [FreshFolder]
+        set dir [::spice::fresh_folder loss]
     } else {
         file mkdir $dir
     }
@@ -482,31 +481,9 @@ proc ::loss::CheckQuiet {line} {
     }
 }
 
-proc ::loss::ReadSource {file} {
-    if {![file isfile $file] || ![file readable $file]} {
-        error "loss: cannot read '$file'"
-    }
-    set handle [open $file]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
 proc ::loss::WriteText {path text} {
     set handle [open $path w]
     puts $handle $text
     close $handle
 }
 
-proc ::loss::FreshFolder {} {
-    variable decks
-    for {set count 0} {$count < 1000} {incr count} {
-        incr decks
-        set folder [file join [pwd] loss.[pid].$decks]
-        if {![file exists $folder]} {
-            file mkdir $folder
-            return $folder
-        }
-    }
-    error "loss: no free run folder under [pwd]"
-}

@@ -7,7 +7,6 @@ package provide vco_negres 1.0
 namespace eval ::negres {
     variable defaultFrequency 4.87e9
     variable groundNames {0 gnd}
-    variable decks 0
     namespace export impedance measure conductance
 }
 
@@ -41,7 +40,7 @@ proc ::negres::impedance {netlist plus minus args} {
     }
     set texts {}
     foreach file [list {*}$includes $netlist] {
-        lappend texts [ReadSource $file]
+        lappend texts [::spice::read_source $file negres]
     }
     CheckNode $plus $netlist $texts
     CheckNode $minus $netlist $texts
@@ -51,7 +50,7 @@ proc ::negres::impedance {netlist plus minus args} {
 
     # deck
     if {$dir eq ""} {
-        set dir [FreshFolder]
+        set dir [::spice::fresh_folder negres]
     } else {
         file mkdir $dir
     }
@@ -96,16 +95,6 @@ proc ::negres::conductance {netlist plus minus args} {
         error "negres: port impedance is zero, so there is no admittance"
     }
     return [expr {$real / $magnitude}]
-}
-
-proc ::negres::ReadSource {file} {
-    if {![file isfile $file] || ![file readable $file]} {
-        error "negres: cannot read '$file'"
-    }
-    set handle [open $file]
-    set text [read $handle]
-    close $handle
-    return $text
 }
 
 proc ::negres::IsGround {node} {
@@ -192,15 +181,3 @@ proc ::negres::TopNodes {text} {
     return $words
 }
 
-proc ::negres::FreshFolder {} {
-    variable decks
-    for {set count 0} {$count < 1000} {incr count} {
-        incr decks
-        set folder [file join [pwd] negres.[pid].$decks]
-        if {![file exists $folder]} {
-            file mkdir $folder
-            return $folder
-        }
-    }
-    error "negres: no free run folder under [pwd]"
-}

@@ -52,33 +52,42 @@ sample.
 
 | Row | Limit | Worst | Where | Range over corners | Status |
 |---|---|---|---|---|---|
-| band_low, chosen band's lowest frequency | 4840 MHz max | 4816.9 MHz | ff_cold | 4721.1 to 4816.9 | met, extracted core and bank |
-| band_high, chosen band's highest frequency | 4900 MHz min | 4934.1 MHz | ss_cold | 4934.1 to 5022.4 | met, extracted core and bank |
-| startup, 90% of final swing after a supply step at 1.14 V | 100 ns max | 56.5 ns | ss_cold | 44.5 to 56.5 | met, extracted core and bank |
-| swing, tank, trimmed code, ss_hot | 0.6 V min | 0.659 V | ss_hot | | met, extracted core and bank |
-| swing_mismatch, 8 fixed-seed samples | 0.6 V min | 0.624 V | ss_hot sample 1 | 0.624 to 0.691 | met, extracted core and bank |
-| pushing, 1.14 to 1.26 V | 200 MHz/V max | 63.0 MHz/V | ss_cold | 38.0 to 63.0 | met, extracted core and bank |
-| power, code 8, whole macro from the supply | 7 mW max | 5.96 mW | tt | | met, extracted core and bank |
-| lo_swing, LO at the divider gates | 0.3 V min | 0.452 V | ff_cold | 0.452 to 0.519 | met, extracted core and bank |
-| lo_lock, tune voltage at 4.87 GHz | 0.4 to 0.8 V | 0.690 V | tt | | met, extracted core and bank |
-| model, Verilog-A model against transistors, every band code at 0.6 V | 1% max | 0.875% | ss_hot | 0.535 to 0.875 | met, model against extracted core and bank |
-| phase_noise (stretch), estimate from .noise | -110 dBc/Hz max | -106.8 dBc/Hz | ss_hot | -110.3 to -106.8 | missed, stretch, estimate |
-| negres_margin_mid, code 8, 0.6 V | 3 min | 2.30 | ss_hot | 2.30 to 4.34 | missed, pending (doc/attempts) |
-| negres_margin_low, code 0, worst tune | 1.5 min | 1.67 | ss_hot | 1.67 to 2.95 | met, extracted core and bank |
-| gross_negres (vco_core alone), code-8 tail | 2.8 mS min | 3.05 mS | ss_hot | 3.05 to 3.62 | met, extracted core |
-| binary_step (band_bank alone), bits 1 and 2 over 2 and 4 times bit 0 | 0.95 to 1.15 | 1.044 | ff_cold | 1.035 to 1.044 | met, extracted bank |
+| band_low, chosen band's lowest frequency | 4840 MHz max | 4799.4 MHz | ff_cold | 4756.6 to 4799.4 | met, extracted core and bank |
+| band_high, chosen band's highest frequency | 4900 MHz min | 4950.9 MHz | ss_cold | 4950.9 to 4983.6 | met, extracted core and bank |
+| startup, 90% of the settled swing after a supply step at 1.14 V | 100 ns max | 53.6 ns | ss_cold | 37.8 to 53.6 | met, extracted core and bank |
+| swing, tank, trimmed code, ss_hot | 0.6 V min | 0.759 V | ss_hot | | met, extracted core and bank |
+| swing_mismatch, 8 fixed-seed samples | 0.6 V min | 0.686 V | ss_hot sample 1 | 0.686 to 0.791 | met, extracted core and bank |
+| pushing, 1.14 to 1.26 V | 200 MHz/V max | 91.5 MHz/V | ss_cold | 37.7 to 91.5 | met, extracted core and bank |
+| power, code 8, whole macro from the supply | 7 mW max | 6.21 mW | tt | | met, extracted core and bank |
+| lo_swing, LO at the divider gates | 0.3 V min | 0.449 V | ff_cold | 0.449 to 0.513 | met, extracted core and bank |
+| lo_lock, tune voltage at 4.87 GHz | 0.4 to 0.8 V | 0.606 V | tt | | met, extracted core and bank |
+| model, Verilog-A model against transistors, every band code at 0.6 V | 1% max | 0.955% | ss_hot | 0.646 to 0.955 | met, model against extracted core and bank |
+| phase_noise (stretch), estimate from .noise | -110 dBc/Hz max | -108.7 dBc/Hz | ss_hot | -111.4 to -108.7 | missed at ss_hot, stretch, estimate |
+| negres_margin_mid, code 8, 0.6 V | 3 min | 3.13 | ss_hot | 3.13 to 4.93 | met, extracted core and bank |
+| negres_margin_low, code 0, worst tune | 1.5 min | 2.41 | ss_hot | 2.41 to 3.45 | met, extracted core and bank |
+| startup_growth_ratio, envelope growth over negres | 0.67 to 1.5 | 0.964 | ss_hot | 0.964 to 0.986 | met, extracted core and bank |
+| gross_negres (vco_core alone), code-8 tail | 2.8 mS min | 3.28 mS | ss_hot | 3.28 to 3.98 | met, extracted core |
+| binary_step (band_bank alone), bits 1 and 2 over 2 and 4 times bit 0 | 0.95 to 1.15 | 1.032 | ss_hot | 1.032 to 1.045 | met, extracted bank |
 
 The power figure is the whole macro from the supply, bias block included,
 so it bounds the core plus buffer power from above. The negres margins are
 the gross negative conductance across the drains over the total tank loss
 (tank coil taken out, every other load in place, small-signal AC at
-4.87 GHz, the passive loss read with the tail current off). The phase noise
-is a Leeson-type estimate: the noise current across the drains comes from
+4.87 GHz, the passive loss read with the tail current off). The loss split
+by block is in doc/loss.rst. In the same runs the bank alone loses
+0.114 mS at band 7 and ss_hot (Q 28.6), and the loaded Q across the drains
+is 6.78 at ss_hot, band 7, and 7.4 or more at the bands the trim picks. The
+start-up row takes the settled swing from the kicked-tank point at the
+trimmed codes, and startup_growth_ratio compares the small-signal envelope
+after a 1 mV kick with (gross - loss)/(2 C) from negres. The phase noise is
+a Leeson-type estimate: the noise current across the drains comes from
 .noise at the operating point, and ngspice has no periodic noise analysis.
 A varactor section's simulated mismatch is that of a single finger, about
 5.5 times too large, because its 30 fingers are one instance with m.
-The verdicts are SIGNOFF OPEN for vco (negres_margin_mid) and vco_core (Magic's licon.16 on the kit's varactor, a
-tool item), and SIGNOFF PASS for band_bank. The drawn blocks are shown in
+The verdicts are SIGNOFF PASS for vco and band_bank, and SIGNOFF OPEN for
+vco_core (Magic's licon.16 on the kit's varactor, a tool item). The
+contacts on the bank's RF path, which capacitance-only extraction leaves
+out, stand in signoff/pending. The drawn blocks are shown in
 doc/vco_core_layout.png and doc/band_bank_layout.png.
 
 ## Blocks
@@ -138,33 +147,33 @@ gnuplot-nox when it is missing. These four run outside CI.
 
 From the final CI run (.ci/run on a clean clone). Each bench prints its own
 CPU seconds (bench_cpu_seconds, its own and its ngspice runs' user and system
-time from the kernel). A point is one kicked-tank transient of 50 ns at 7 ps,
-or one AC or noise solution in negres and pn; the model bench counts its
-transistor points only. A trim search took 13 to 20 points (band bench, four
-corners).
+time from the kernel) and its CPU per point. A point is one kicked-tank
+transient of 50 ns at 7 ps, one 80 ns supply-step or 5 ns kick transient in
+startup, or one AC or noise solution in negres and pn; the model bench
+counts its transistor points only. A trim search took 14 to 19 points (band
+bench, four corners). The column before the redraw is the CI run of the
+previous stage, with the old bank and core.
 
-| Bench | Runs | Points | CPU | Longest run |
-|---|---|---|---|---|
-| band | 4 | 85 | 656 s | 199 s |
-| startup | 4 | 74 (plus one 80 ns start-up transient a run) | 678 s | 193 s |
-| swing (with 8 mismatch samples) | 9 | 179 | 1371 s | 172 s |
-| pushing | 4 | 77 | 620 s | 179 s |
-| power | 1 | 7 | 57 s | 57 s |
-| lo | 4 | 69 | 562 s | 165 s |
-| negres | 4 | 96 | 51 s | 15 s |
-| pn | 4 | 75 | 548 s | 168 s |
-| model | 4 | 32 | 322 s | 88 s |
-| fault varactor_to_vss (lo at tt) | 1 | 24 | 198 s | 198 s |
-| fault band_swap (model, every corner) | 4 | 32 | 322 s | 87 s |
-| benches and faults | 43 | 750 | 5385 s | |
+| Bench | Runs | Points | CPU | Longest run | CPU a point | Before the redraw |
+|---|---|---|---|---|---|---|
+| band | 4 | 84 | 656 s | 170 s | 7.8 s | 7.7 s |
+| startup | 4 | 85 | 672 s | 189 s | 7.9 s | 9.2 s |
+| swing (with 8 mismatch samples) | 9 | 159 | 1255 s | 155 s | 7.9 s | 7.7 s |
+| pushing | 4 | 76 | 607 s | 183 s | 8.0 s | 8.1 s |
+| power | 1 | 8 | 66 s | 66 s | 8.3 s | 8.1 s |
+| lo | 4 | 68 | 568 s | 177 s | 8.4 s | 8.1 s |
+| negres | 4 | 104 | 50 s | 13 s | 0.5 s | 0.5 s |
+| pn | 4 | 74 | 555 s | 163 s | 7.5 s | 7.3 s |
+| model | 4 | 32 | 340 s | 89 s | 10.6 s | 10.1 s |
+| fault varactor_to_vss (negres, every corner) | 4 | 104 | 58 s | 16 s | 0.6 s | |
+| fault band_swap (model, every corner) | 4 | 32 | 343 s | 91 s | 10.7 s | 10.1 s |
+| benches and faults | 46 | 826 | 5170 s | | | |
 
 The whole of .ci/run (Debian check, unit tests, layouts, extraction, the
 model's compilation, the three configurations with their faults) took
-5,451 s of user and system CPU and 15 minutes of wall time on 8 cores. On a
-2-core machine that is about 46 minutes, inside the 120-minute limit and the
-6,000 s budget of the architecture. Without the model bench and its fault
-(644 s), the run is about 4,810 s, inside the 5,000 s of the drawn-core
-stage; the CI run of that stage, before the model was added, measured
-4,560 s for the whole of .ci/run. Two earlier CI runs of the same benches
-counted 4,810 s and 5,178 s for the benches and faults, so the CPU of a run
-varies by about 10% from one run to the next.
+5,235 s of user and system CPU and 14.8 minutes of wall time on 8 cores.
+On a 2-core machine that is about 44 minutes, inside the 120-minute limit
+and the 6,000 s budget of the architecture. The redrawn bank and core left
+the CPU a point where it was, and the varactor fault now reruns the cheap
+negres row instead of the lo bench. Earlier CI runs of the same benches
+varied by about 10% from one run to the next.
