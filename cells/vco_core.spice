@@ -40,9 +40,10 @@ Xsn2 srcn vtune vvar2 vss vco_varactor_section
 .subckt vco_varactor_section src vtune vvar vss
 * block capacitor 4x the section's largest C, so the series loses little of the swing
 XCb src vx sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-* 10 kohm: the sections load the tank with about 0.15 mS (0.19 mS at 3 kohm), and
-* the section's DC still returns within about 10 ns when the source's DC moves
-XRv vx vvar vss sky130_fd_pr__res_high_po w=0.35 l=10
+* 5 kohm: the sections load the tank with about 0.16 mS (0.19 mS at 3 kohm). At
+* 10 kohm the section's DC took so long to return after the kick that the 50 ns
+* frequency points read up to 0.16% high.
+XRv vx vvar vss sky130_fd_pr__res_high_po w=0.35 l=5
 * 30 fingers at the shortest length, which gives the best Q at 4.87 GHz (5 to 8 at tt),
 * and over 200 MHz of tuning on every band of the extracted core at tt
 * m = 30 is what LVS reads as 30 drawn fingers, in one model evaluation. The copies

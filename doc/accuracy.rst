@@ -40,64 +40,72 @@ circuit with the core and bank extracted from their layouts.
      - Step shift
      - Length shift
    * - tt, 0
-     - 12 ns
-     - 4735.8 MHz
-     - 4736.4 MHz
-     - 4735.6 MHz
-     - 0.011%
-     - 0.004%
+     - 8 ns
+     - 4806.4 MHz
+     - 4806.9 MHz
+     - 4805 MHz
+     - 0.010%
+     - 0.029%
    * - tt, 8
      - 2 ns
-     - 4764.6 MHz
-     - 4764.7 MHz
-     - 4764.4 MHz
-     - 0.001%
-     - 0.004%
+     - 4796.6 MHz
+     - 4796.3 MHz
+     - 4795.2 MHz
+     - 0.007%
+     - 0.030%
    * - ss_hot, 0
-     - 12 ns
-     - 4630.4 MHz
-     - 4630.8 MHz
-     - 4630.2 MHz
-     - 0.008%
-     - 0.005%
+     - 10 ns
+     - 4681.3 MHz
+     - 4681.6 MHz
+     - 4679.7 MHz
+     - 0.007%
+     - 0.034%
    * - ss_hot, 8
      - 6 ns
-     - 4687.3 MHz
-     - 4687.7 MHz
-     - 4686.8 MHz
-     - 0.009%
-     - 0.010%
+     - 4713.8 MHz
+     - 4713.9 MHz
+     - 4711.8 MHz
+     - 0.003%
+     - 0.041%
    * - ss_cold, 0
-     - 14 ns
-     - 4653.1 MHz
-     - 4653.6 MHz
-     - 4652.8 MHz
-     - 0.011%
-     - 0.006%
+     - 12 ns
+     - 4715.2 MHz
+     - 4715.6 MHz
+     - 4713.1 MHz
+     - 0.008%
+     - 0.044%
    * - ss_cold, 8
      - 4 ns
-     - 4723.9 MHz
-     - 4724.3 MHz
-     - 4723.3 MHz
-     - 0.009%
-     - 0.014%
+     - 4752.2 MHz
+     - 4752.2 MHz
+     - 4749.6 MHz
+     - 0.000%
+     - 0.056%
    * - ff_cold, 0
-     - 8 ns
-     - 4866.6 MHz
-     - 4867.1 MHz
-     - 4866.5 MHz
-     - 0.011%
-     - 0.002%
+     - 6 ns
+     - 4939.5 MHz
+     - 4939.8 MHz
+     - 4938.9 MHz
+     - 0.006%
+     - 0.012%
    * - ff_cold, 8
      - 2 ns
-     - 4806.7 MHz
-     - 4806.1 MHz
-     - 4806.5 MHz
-     - 0.013%
-     - 0.004%
+     - 4843.6 MHz
+     - 4842.4 MHz
+     - 4842.8 MHz
+     - 0.024%
+     - 0.017%
 
-The amplitude settles slowest at ss_cold and code 0. There, and at every
-other corner, halving the step and doubling the length each move the
-frequency by less than 0.02% (at most 0.013% and 0.014%). An 8 ps step with
-48 ns points moved it by up to 0.014% and 0.018% in the same check, so we
-kept the margin of 7 ps.
+The figures above are from one run at each corner with the low-loss bank,
+the 2.25 nH coil, Cc of 0.46 pF and 5 kohm section feeds (accuracy bench,
+design runs made before the final CI run). The amplitude settles slowest
+at ss_cold and code 0. Halving the step moves a frequency by at most
+0.024% (ff_cold, code 8) and doubling the length by at most 0.056%
+(ss_cold, code 8), so the 50 ns points now read up to 2.7 MHz high against
+fully settled ones. The earlier design held both under 0.02% (0.013% and
+0.014%). Part of the change is the section feeds: with 3 kohm feeds the
+same check read 0.030% and 0.024% at ss_cold and ff_cold, and with
+10 kohm feeds 0.157%, because the sections' DC returns with the feed's
+time constant after the kick. The 5 kohm feeds keep 0.03 mS of the tank's
+loss off and stay within about 3 MHz, a tenth of the band window's
+margin in CI. The aim of 0.02% is missed and stands in signoff/pending.

@@ -177,7 +177,7 @@ that covers it. "Not yet" names the stage that will cover it.
      - Fault varactor_to_vss of signoff/vco.toml. The lo bench on a
        patched copy now stops with "no band locks inside 0.2 to 1.0 V"
        (item R4-4), so the fault is aimed at negres_margin_mid, which reads
-       2.95 at ss_hot with it against 3.13 without (negres bench on a
+       2.91 at ss_hot with it against 3.10 without (negres bench on a
        patched copy, at each corner).
    * - R3-7
      - Cc had its top plate on the drain, against the layout plan.
@@ -197,9 +197,9 @@ that covers it. "Not yet" names the stage that will cover it.
      - negres_margin_mid read 2.30 at ss_hot, held back by a bank of Q 7 at
        band 7 whose switch none of the attempts had changed.
      - serious
-     - The low-loss bank (item R4-8), Cc of 0.46 pF and 10 kohm section
+     - The low-loss bank (item R4-8), Cc of 0.46 pF and 5 kohm section
        feeds, with the loss split by block (doc/loss.rst). The margin at
-       ss_hot, band 7, is 3.13 and the bank alone 0.114 mS.
+       ss_hot, band 7, is 3.10 and the bank alone 0.114 mS.
      - negres bench at every corner, with its loss table; band_bank_step
        prints the bank's loss and Q at band 7 (0.114 mS and Q 28.6 at
        ss_hot in CI).
@@ -237,7 +237,7 @@ that covers it. "Not yet" names the stage that will cover it.
      - The stage-4 loss budget did not add up to the margin it promised.
      - serious
      - The margin was taken from the measured table: bank 0.114 mS, coil
-       0.719 mS (2.25 nH), sections 0.146 mS, and the gross conductance
+       0.719 mS (2.25 nH), sections 0.152 mS, and the gross conductance
        raised to 3.32 mS at code 8 by Cc rather than by tail current, which
        bought 2% for 10%.
      - negres bench at every corner; power bench at tt (6.2 mW).

@@ -206,8 +206,8 @@ core's gross conductance at ss_hot, code 8, by only 2% (3.03 to 3.09 mS),
 and code 15 gives just 5% more than code 8 for 50% more current (negres
 bench, extracted core, schematic bank). The margin was then found in the
 gate drive and the loss instead: Cc of 0.46 pF raised the gross conductance
-by about 3%, and 10 kohm section feeds cut the sections' loss across the
-tank by about 0.03 mS. A smaller C1 was tried for frequency and cost 14% of
+by about 3%, and 5 kohm section feeds cut the sections' loss across the
+tank by about 0.02 mS. A smaller C1 was tried for frequency and cost 14% of
 the tuning range at ss_hot, so C1 stays at 0.22 pF.
 
 The trim stopped at ff_cold after the current step
@@ -237,3 +237,14 @@ The small-signal envelope grows about 2.6 times a cycle, so only four cycle
 peaks fall between 3 and 100 mV, the least the fit accepts (startup bench
 at tt and ss_cold, design runs). The fit now takes the largest magnitude
 of each half cycle, which gives seven or eight points.
+
+10 kohm section feeds made the frequency points read high
+---------------------------------------------------------
+With the section feeds at 10 kohm the start-up margin gained 0.06, but the
+accuracy bench then found that doubling a point's length moved its
+frequency by up to 0.157% at ss_cold, code 8 (7.5 MHz), because the
+sections' DC returns after the kick with the feed and its 1 pF block
+capacitor (accuracy bench at every corner, design runs). The feeds are
+5 kohm, which reads 0.056% there and keeps 0.02 mS of the gain; 3 kohm
+read 0.030% in the same check. The same trade was met once before, when
+the feeds went from 10 to 3 kohm (above).

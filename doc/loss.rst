@@ -30,7 +30,7 @@ Loss at ss_hot
 Both runs are ``signoff sim signoff/vco.toml negres --corner ss_hot`` on the
 extracted core and bank, the first on the design before this stage (tank
 coil 2.5 nH, old bank, Cc 0.26 pF, 3 kohm section feeds), the second on the
-design as built.
+design as built (5 kohm feeds), both design runs.
 
 .. list-table:: Loss across the drains, mS, 4.87 GHz, tail off, 0.6 V
    :header-rows: 1
@@ -53,8 +53,8 @@ design as built.
    * - Varactor sections with their feeds
      - 0.193
      - 0.193
-     - 0.146
-     - 0.146
+     - 0.152
+     - 0.152
    * - Gate feeds
      - 0.013
      - 0.013
@@ -73,13 +73,13 @@ design as built.
    * - The rest
      - 0.000
      - -0.002
-     - 0.008
-     - 0.007
+     - 0.015
+     - 0.014
    * - Total
      - 0.940
      - 1.320
-     - 0.959
-     - 1.060
+     - 0.971
+     - 1.072
    * - Shares over total
      - 1.000
      - 1.000
@@ -88,19 +88,19 @@ design as built.
    * - Loaded Q (coil susceptance over total)
      - 6.88
      - 4.90
-     - 7.50
-     - 6.78
+     - 7.41
+     - 6.71
 
 Before the change the bank at band 7 lost 62% as much as the coil, and the
 varactor sections were the next largest part. The bank now loses 0.114 mS
-at band 7, the sections 0.146 mS with 10 kohm feeds, and the coil more than
+at band 7, the sections 0.152 mS with 5 kohm feeds, and the coil more than
 before because it is 2.25 nH at the same Q (doc/failures.rst). The rest is
 slightly negative in the first run, where the core pair with the tail off
 absorbs a few microsiemens less than nothing. We take that to be the kit
 model's non-reciprocal capacitances and have not checked it further.
 
 With these losses the core's gross conductance of 3.32 mS at code 8 gives
-negres_margin_mid of 3.13 at ss_hot (band 7) against 2.30 before.
+negres_margin_mid of 3.10 at ss_hot (band 7) against 2.30 before.
 
 Contacts on the bank's RF path
 ------------------------------

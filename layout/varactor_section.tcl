@@ -79,7 +79,7 @@ proc draw_varactor_section {} {
     place sky130_fd_pr__cap_var_lvt varactor 0 0 0 0 w 5 l 0.18 nf $fingers viagb 100 \
         dev_sub_dist 0 sub_surround 0.32 set_x_to_guard 0.6 set_y_to_guard 0.6
     place sky130_fd_pr__cap_mim_m3_1 block -1.8 7.45 0 0 w 22 l 22
-    place sky130_fd_pr__res_high_po_0p35 bias 13.0 9.6 0 0 w 0.35 l 5 nx 2
+    place sky130_fd_pr__res_high_po_0p35 bias 13.0 8.35 0 0 w 0.35 l 2.5 nx 2
 
     # gates: both rows of poly contacts onto one metal1 loop, out to vtune
     set first [expr {-($fingers - 1) / 2.0 * $pitch}]
@@ -96,12 +96,12 @@ proc draw_varactor_section {} {
     paint_rect metal2 8.67 -0.6 9.27 5.35
     paint_rect metal2 8.67 5.05 12.7 5.35
 
-    # Resistor: two 5 um segments standing up, joined at the top, so vx and
+    # Resistor: two 2.5 um segments standing up, joined at the top, so vx and
     # vvar both land on the bottom heads
     foreach x {12.585 13.415} {
         via via1 [expr {$x - 0.13}] 5.17 [expr {$x + 0.13}] 5.71
     }
-    paint_rect metal1 12.46 12.045 13.54 14.15
+    paint_rect metal1 12.46 9.545 13.54 11.65
 
     # vvar from the right bottom head
     paint_rect metal2 13.3 5.05 14.7 5.35

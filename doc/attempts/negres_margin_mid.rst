@@ -147,9 +147,12 @@ before they were drawn.
    * - Cc 0.46 pF, 10 kohm feeds, smaller buffer pair (edited)
      - 3.06
      - 3.31 mS
-   * - as drawn, 2.25 nH coil
+   * - as drawn with 10 kohm feeds, 2.25 nH coil
      - 3.13
      - 3.32 mS
+   * - as drawn with 5 kohm feeds, which keep the frequency points settled
+     - 3.10
+     - 3.32 mS
 
-The row is met at every corner (3.13 at ss_hot and 3.74 at ss_cold in the
-last runs), so it has left signoff/pending.
+The row is met at every corner, so it has left signoff/pending. The CI
+figures are in the README.
