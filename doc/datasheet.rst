@@ -289,31 +289,31 @@ described in "Frequency accuracy of the kicked-tank points".
      - Source
    * - band_low, chosen band's lowest frequency over 0.2 to 1.0 V
      - 4840 MHz max
-     - 4799.4 MHz
+     - 4799.6 MHz
      - ff_cold
-     - 4756.6 to 4799.4 MHz
+     - 4751.7 to 4799.6 MHz
      - met
      - CI vco
      - extracted core and bank
    * - band_high, chosen band's highest frequency over 0.2 to 1.0 V
      - 4900 MHz min
-     - 4950.9 MHz
+     - 4948.1 MHz
      - ss_cold
-     - 4950.9 to 4983.6 MHz
+     - 4948.1 to 4981.3 MHz
      - met
      - CI vco
      - extracted core and bank
    * - startup, 90% of the settled swing after a supply step at 1.14 V
      - 100 ns max
-     - 53.6 ns
+     - 53.0 ns
      - ss_cold
-     - 37.8 to 53.6 ns
+     - 37.6 to 53.0 ns
      - met
      - CI vco
      - extracted core and bank
    * - swing, tank differential peak, trimmed code
      - 0.6 V min
-     - 0.759 V
+     - 0.748 V
      - ss_hot
      - ss_hot only
      - met
@@ -321,17 +321,17 @@ described in "Frequency accuracy of the kicked-tank points".
      - extracted core and bank
    * - swing_mismatch, as swing with 8 fixed-seed mismatch samples
      - 0.6 V min
-     - 0.686 V
+     - 0.716 V
      - ss_hot, sample 1
-     - 0.686 to 0.791 V
+     - 0.716 to 0.780 V
      - met
      - CI vco
      - extracted core and bank
    * - pushing, 1.14 to 1.26 V at fixed codes and 0.6 V tune
      - 200 MHz/V max
-     - 91.5 MHz/V
+     - 90.1 MHz/V
      - ss_cold
-     - 37.7 to 91.5 MHz/V
+     - 38.8 to 90.1 MHz/V
      - met
      - CI vco
      - extracted core and bank
@@ -345,15 +345,15 @@ described in "Frequency accuracy of the kicked-tank points".
      - extracted core and bank
    * - lo_swing, LO differential peak at the divider gates
      - 0.3 V min
-     - 0.449 V
+     - 0.448 V
      - ff_cold
-     - 0.449 to 0.513 V
+     - 0.448 to 0.511 V
      - met
      - CI vco
      - extracted core and bank
    * - lo_lock, tune voltage that puts the trimmed LO at 4.87 GHz
      - 0.4 to 0.8 V
-     - 0.606 V
+     - 0.592 V
      - tt
      - tt only
      - met
@@ -361,41 +361,41 @@ described in "Frequency accuracy of the kicked-tank points".
      - extracted core and bank
    * - model, Verilog-A model frequency against the transistors, every band code at 0.6 V
      - 1% max
-     - 0.955%
+     - 0.956%
      - ss_hot
-     - 0.646 to 0.955%
+     - 0.661 to 0.956%
      - met
      - CI vco
      - model against extracted core and bank
    * - phase_noise (stretch), at 1 MHz offset
      - -110 dBc/Hz max
-     - -108.7 dBc/Hz
+     - -108.6 dBc/Hz
      - ss_hot
-     - -111.4 to -108.7 dBc/Hz
+     - -111.3 to -108.6 dBc/Hz
      - missed at ss_hot, estimate
      - CI vco
      - extracted core and bank
    * - negres_margin_mid, start-up margin at code 8 and 0.6 V
      - 3 min
-     - 3.13
+     - 3.10
      - ss_hot
-     - 3.13 to 4.93
+     - 3.10 to 4.90
      - met
      - CI vco
      - extracted core and bank
    * - negres_margin_low, start-up margin at code 0 and worst tune
      - 1.5 min
-     - 2.41
+     - 2.37
      - ss_hot
-     - 2.41 to 3.45
+     - 2.37 to 3.40
      - met
      - CI vco
      - extracted core and bank
    * - startup_growth_ratio, envelope growth after a 1 mV kick over (gross - loss)/(2 C)
      - 0.67 to 1.5
-     - 0.964
+     - 0.965
      - ss_hot
-     - 0.964 to 0.986
+     - 0.965 to 0.987
      - met
      - CI vco
      - extracted core and bank
@@ -423,7 +423,7 @@ at 4.87 GHz with the tank coil taken out and every other load in place (the
 loss read with the tail current off). They and startup_growth_ratio are the
 project's own rows, not the specification's. In the same CI runs the band
 bank alone loses 0.114 mS at band 7 and ss_hot (Q 28.6) and 0.051 mS at tt,
-and the loaded Q across the drains is 6.78 at ss_hot, band 7, and 7.4 or
+and the loaded Q across the drains is 6.71 at ss_hot, band 7, and 7.3 or
 more at the bands the trim picks (band 1 at ss_hot, 2 at ss_cold, 3 at tt
 and 6 at ff_cold). The loss of each block is in doc/loss.rst. The phase
 noise is a Leeson-type estimate: the noise current across the drains comes
@@ -481,9 +481,11 @@ These items are still open:
   0.128 mS at band 7 and ss_hot instead of 0.114 mS (doc/loss.rst). The
   signed-off figures come from capacitance-only extraction and leave them
   out.
-- The stretch row phase_noise misses -110 dBc/Hz at some corners (a
-  Leeson-type estimate at the trimmed codes, see Results). It gates
-  nothing.
+- The stretch row phase_noise misses -110 dBc/Hz at ss_hot (-108.6 dBc/Hz,
+  a Leeson-type estimate at the trimmed codes, CI vco) and meets it at the
+  other corners. It gates nothing.
+- Halving a frequency point's step moves it by up to 0.024% and doubling
+  its length by up to 0.056%, against an aim of 0.02% (doc/accuracy.rst).
 - Magic's DRC rule licon.16 flags every finger of the kit's varactor in
   vco_core as an uncontacted tap. This is a tool item: the KLayout deck
   passes, and the project's own tap check (`make taps`) finds every tap

@@ -157,8 +157,11 @@ Noise shares at ss_hot
 
 The pn bench runs .noise across the drains at the trimmed codes, and
 ngspice lists each device's part. The bench groups them by instance and
-fails if they do not add to 100% within 1%. Both runs are
-``signoff sim signoff/vco.toml pn --corner ss_hot``.
+fails if they do not add to 100% within 1%. The first run is
+``signoff sim signoff/vco.toml pn --corner ss_hot`` on the design before
+this stage, the second the final CI run of the same bench. The loaded Q of
+the first run was taken as 1/(omega L) over the loss, about 1% above the
+susceptance form used now.
 
 .. list-table:: Share of the noise current across the drains, %
    :header-rows: 1
@@ -168,16 +171,16 @@ fails if they do not add to 100% within 1%. Both runs are
      - Now (band 1, code 0)
    * - Core pair
      - 71.4
-     - 73.0
+     - 72.6
    * - Tank coil
      - 21.7
-     - 22.9
+     - 22.8
    * - Source coils
      - 2.0
      - 2.0
    * - Varactor sections with their feeds
      - 2.2
-     - 0.4
+     - 0.6
    * - Band bank
      - 2.1
      - 0.7
@@ -186,13 +189,13 @@ fails if they do not add to 100% within 1%. Both runs are
      - 0.5
    * - Buffer and the rest
      - 0.1
-     - 0.4
+     - 0.7
    * - Estimate, dBc/Hz at 1 MHz
      - -106.8
-     - -108.7
+     - -108.6
    * - Loaded Q at the trimmed codes
      - 6.59
-     - 7.41
+     - 7.32
 
 The core pair and the tank coil make 95% of the noise in both runs, so the
 lower bank loss helps the estimate mainly through the swing and the loaded

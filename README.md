@@ -52,20 +52,20 @@ sample.
 
 | Row | Limit | Worst | Where | Range over corners | Status |
 |---|---|---|---|---|---|
-| band_low, chosen band's lowest frequency | 4840 MHz max | 4799.4 MHz | ff_cold | 4756.6 to 4799.4 | met, extracted core and bank |
-| band_high, chosen band's highest frequency | 4900 MHz min | 4950.9 MHz | ss_cold | 4950.9 to 4983.6 | met, extracted core and bank |
-| startup, 90% of the settled swing after a supply step at 1.14 V | 100 ns max | 53.6 ns | ss_cold | 37.8 to 53.6 | met, extracted core and bank |
-| swing, tank, trimmed code, ss_hot | 0.6 V min | 0.759 V | ss_hot | | met, extracted core and bank |
-| swing_mismatch, 8 fixed-seed samples | 0.6 V min | 0.686 V | ss_hot sample 1 | 0.686 to 0.791 | met, extracted core and bank |
-| pushing, 1.14 to 1.26 V | 200 MHz/V max | 91.5 MHz/V | ss_cold | 37.7 to 91.5 | met, extracted core and bank |
+| band_low, chosen band's lowest frequency | 4840 MHz max | 4799.6 MHz | ff_cold | 4751.7 to 4799.6 | met, extracted core and bank |
+| band_high, chosen band's highest frequency | 4900 MHz min | 4948.1 MHz | ss_cold | 4948.1 to 4981.3 | met, extracted core and bank |
+| startup, 90% of the settled swing after a supply step at 1.14 V | 100 ns max | 53.0 ns | ss_cold | 37.6 to 53.0 | met, extracted core and bank |
+| swing, tank, trimmed code, ss_hot | 0.6 V min | 0.748 V | ss_hot | | met, extracted core and bank |
+| swing_mismatch, 8 fixed-seed samples | 0.6 V min | 0.716 V | ss_hot sample 1 | 0.716 to 0.780 | met, extracted core and bank |
+| pushing, 1.14 to 1.26 V | 200 MHz/V max | 90.1 MHz/V | ss_cold | 38.8 to 90.1 | met, extracted core and bank |
 | power, code 8, whole macro from the supply | 7 mW max | 6.21 mW | tt | | met, extracted core and bank |
-| lo_swing, LO at the divider gates | 0.3 V min | 0.449 V | ff_cold | 0.449 to 0.513 | met, extracted core and bank |
-| lo_lock, tune voltage at 4.87 GHz | 0.4 to 0.8 V | 0.606 V | tt | | met, extracted core and bank |
-| model, Verilog-A model against transistors, every band code at 0.6 V | 1% max | 0.955% | ss_hot | 0.646 to 0.955 | met, model against extracted core and bank |
-| phase_noise (stretch), estimate from .noise | -110 dBc/Hz max | -108.7 dBc/Hz | ss_hot | -111.4 to -108.7 | missed at ss_hot, stretch, estimate |
-| negres_margin_mid, code 8, 0.6 V | 3 min | 3.13 | ss_hot | 3.13 to 4.93 | met, extracted core and bank |
-| negres_margin_low, code 0, worst tune | 1.5 min | 2.41 | ss_hot | 2.41 to 3.45 | met, extracted core and bank |
-| startup_growth_ratio, envelope growth over negres | 0.67 to 1.5 | 0.964 | ss_hot | 0.964 to 0.986 | met, extracted core and bank |
+| lo_swing, LO at the divider gates | 0.3 V min | 0.448 V | ff_cold | 0.448 to 0.511 | met, extracted core and bank |
+| lo_lock, tune voltage at 4.87 GHz | 0.4 to 0.8 V | 0.592 V | tt | | met, extracted core and bank |
+| model, Verilog-A model against transistors, every band code at 0.6 V | 1% max | 0.956% | ss_hot | 0.661 to 0.956 | met, model against extracted core and bank |
+| phase_noise (stretch), estimate from .noise | -110 dBc/Hz max | -108.6 dBc/Hz | ss_hot | -111.3 to -108.6 | missed at ss_hot, stretch, estimate |
+| negres_margin_mid, code 8, 0.6 V | 3 min | 3.10 | ss_hot | 3.10 to 4.90 | met, extracted core and bank |
+| negres_margin_low, code 0, worst tune | 1.5 min | 2.37 | ss_hot | 2.37 to 3.40 | met, extracted core and bank |
+| startup_growth_ratio, envelope growth over negres | 0.67 to 1.5 | 0.965 | ss_hot | 0.965 to 0.987 | met, extracted core and bank |
 | gross_negres (vco_core alone), code-8 tail | 2.8 mS min | 3.28 mS | ss_hot | 3.28 to 3.98 | met, extracted core |
 | binary_step (band_bank alone), bits 1 and 2 over 2 and 4 times bit 0 | 0.95 to 1.15 | 1.032 | ss_hot | 1.032 to 1.045 | met, extracted bank |
 
@@ -76,7 +76,7 @@ the gross negative conductance across the drains over the total tank loss
 4.87 GHz, the passive loss read with the tail current off). The loss split
 by block is in doc/loss.rst. In the same runs the bank alone loses
 0.114 mS at band 7 and ss_hot (Q 28.6), and the loaded Q across the drains
-is 6.78 at ss_hot, band 7, and 7.4 or more at the bands the trim picks. The
+is 6.71 at ss_hot, band 7, and 7.3 or more at the bands the trim picks. The
 start-up row takes the settled swing from the kicked-tank point at the
 trimmed codes, and startup_growth_ratio compares the small-signal envelope
 after a 1 mV kick with (gross - loss)/(2 C) from negres. The phase noise is
@@ -156,24 +156,26 @@ previous stage, with the old bank and core.
 
 | Bench | Runs | Points | CPU | Longest run | CPU a point | Before the redraw |
 |---|---|---|---|---|---|---|
-| band | 4 | 84 | 656 s | 170 s | 7.8 s | 7.7 s |
-| startup | 4 | 85 | 672 s | 189 s | 7.9 s | 9.2 s |
-| swing (with 8 mismatch samples) | 9 | 159 | 1255 s | 155 s | 7.9 s | 7.7 s |
-| pushing | 4 | 76 | 607 s | 183 s | 8.0 s | 8.1 s |
-| power | 1 | 8 | 66 s | 66 s | 8.3 s | 8.1 s |
-| lo | 4 | 68 | 568 s | 177 s | 8.4 s | 8.1 s |
-| negres | 4 | 104 | 50 s | 13 s | 0.5 s | 0.5 s |
-| pn | 4 | 74 | 555 s | 163 s | 7.5 s | 7.3 s |
-| model | 4 | 32 | 340 s | 89 s | 10.6 s | 10.1 s |
-| fault varactor_to_vss (negres, every corner) | 4 | 104 | 58 s | 16 s | 0.6 s | |
-| fault band_swap (model, every corner) | 4 | 32 | 343 s | 91 s | 10.7 s | 10.1 s |
-| benches and faults | 46 | 826 | 5170 s | | | |
+| band | 4 | 85 | 747 s | 193 s | 8.8 s | 7.7 s |
+| startup | 4 | 84 | 735 s | 207 s | 8.8 s | 9.2 s |
+| swing (with 8 mismatch samples) | 9 | 160 | 1395 s | 171 s | 8.7 s | 7.7 s |
+| pushing | 4 | 74 | 715 s | 216 s | 9.7 s | 8.1 s |
+| power | 1 | 8 | 90 s | 90 s | 11.2 s | 8.1 s |
+| lo | 4 | 66 | 619 s | 186 s | 9.4 s | 8.1 s |
+| negres | 4 | 104 | 62 s | 16 s | 0.6 s | 0.5 s |
+| pn | 4 | 73 | 616 s | 188 s | 8.4 s | 7.3 s |
+| model | 4 | 32 | 356 s | 95 s | 11.1 s | 10.1 s |
+| fault varactor_to_vss (negres, every corner) | 4 | 104 | 77 s | 20 s | 0.7 s | |
+| fault band_swap (model, every corner) | 4 | 32 | 436 s | 124 s | 13.6 s | 10.1 s |
+| benches and faults | 46 | 822 | 5848 s | | | |
 
 The whole of .ci/run (Debian check, unit tests, layouts, extraction, the
 model's compilation, the three configurations with their faults) took
-5,235 s of user and system CPU and 14.8 minutes of wall time on 8 cores.
-On a 2-core machine that is about 44 minutes, inside the 120-minute limit
-and the 6,000 s budget of the architecture. The redrawn bank and core left
-the CPU a point where it was, and the varactor fault now reruns the cheap
-negres row instead of the lo bench. Earlier CI runs of the same benches
-varied by about 10% from one run to the next.
+5,932 s of user and system CPU and 17.3 minutes of wall time on 8 cores.
+On a 2-core machine that is about 50 minutes, inside the 120-minute limit
+and, by 68 s, inside the 6,000 s budget of the architecture. The CI run
+before it, on the same design with 10 kohm section feeds, took 5,235 s:
+every bench's CPU a point was about 12% lower there, so most of the
+difference between the two runs is the machine and not the design, and a
+run can land on either side of the budget. The varactor fault now reruns
+the cheap negres row instead of the lo bench.
