@@ -204,6 +204,38 @@ voltage-dependent expression, which ngspice treats as noiseless. The
 varactor share is therefore the feeds' alone, and the estimate is a few
 tenths of a dB optimistic.
 
+Phase noise at every corner
+---------------------------
+
+The final CI run of the pn bench gives, at the trimmed codes:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Trimmed band, code
+     - Loaded Q
+     - Estimate at 1 MHz
+   * - tt
+     - 3, 0
+     - 7.74
+     - -110.2 dBc/Hz
+   * - ss_hot
+     - 1, 0
+     - 7.32
+     - -108.6 dBc/Hz
+   * - ss_cold
+     - 2, 0
+     - 7.61
+     - -111.0 dBc/Hz
+   * - ff_cold
+     - 6, 0
+     - 8.33
+     - -111.3 dBc/Hz
+
+The stretch row's -110 dBc/Hz is met everywhere but at ss_hot. The CI run
+before this stage read -110.3 to -106.8 dBc/Hz.
+
 CPU per point
 -------------
 
