@@ -17,6 +17,8 @@ unit:
 	tclsh tests/envelope.test
 	tclsh tests/loss.test
 	tclsh tests/spice.test
+	tclsh tests/spice_reader.test
+	tclsh tests/rst.test
 	$(PYTHON_EXE) tests/tap_contacts_test.py
 
 # Stands in for Magic's licon.16, which flags every varactor finger of the kit's

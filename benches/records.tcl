@@ -1,5 +1,7 @@
 # Tuning curves of every band on the Verilog-A model, for make records
-source [file join [file dirname [info script]] model.tcl]
+source [file join [file dirname [info script]] vco_bench.tcl]
+source [file join $::bench::root model characterise.tcl]
+source [file join $::bench::root model run.tcl]
 
 namespace eval ::records {
     variable target 4.87e9

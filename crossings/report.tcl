@@ -1,13 +1,8 @@
 # Writes doc/crossings.rst from the run folders of make crossings
 # usage: tclsh crossings/report.tcl RUNS_DIR OUTPUT.rst RUN ...
 package require Tcl 8.6
-
-proc read_text {path} {
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
-}
+lappend auto_path [file join [file dirname [file normalize [info script]]] .. lib]
+package require vco_rst
 
 # TOML values as far as the configurations use them
 proc toml_value {text} {
@@ -27,7 +22,7 @@ proc read_config {path} {
     set current {}
     set kind top
     set includes {}
-    foreach line [split [read_text $path] \n] {
+    foreach line [split [rst::read_file $path] \n] {
         set line [string trim $line]
         if {$line eq "" || [string index $line 0] eq "#"} {
             continue
@@ -113,57 +108,6 @@ proc row_source {row} {
     return "own, [dict get $row source]"
 }
 
-# 'name = number' lines of one bench run, in order
-proc figures_of {log} {
-    set figures {}
-    foreach line [split [read_text $log] \n] {
-        if {[regexp -nocase {^\s*(\w+)\s*=\s*([-+0-9.e]+|[-+]?nan|[-+]?inf)\s*$} $line -> name value]} {
-            lappend figures $name $value
-        }
-    }
-    return $figures
-}
-
-proc rst_table {header rows} {
-    set all [linsert $rows 0 $header]
-    set widths {}
-    foreach cell $header {
-        lappend widths 0
-    }
-    foreach row $all {
-        set column 0
-        foreach cell $row {
-            lset widths $column [expr {max([lindex $widths $column], [string length $cell])}]
-            incr column
-        }
-    }
-    set border [join [lmap width $widths {string repeat = $width}] "  "]
-    set lines [list $border]
-    foreach row $all {
-        set cells {}
-        foreach cell $row width $widths {
-            lappend cells [format %-*s $width $cell]
-        }
-        lappend lines [string trimright [join $cells "  "]]
-        if {$row eq $header} {
-            lappend lines $border
-        }
-    }
-    lappend lines $border
-    return "[join $lines \n]\n\n"
-}
-
-proc finite {value} {
-    return [expr {![catch {expr {abs($value) < Inf}} result] && $result}]
-}
-
-proc number {value} {
-    if {[finite $value]} {
-        return [format %.5g $value]
-    }
-    return $value
-}
-
 lassign $argv runs_dir output
 set run_names [lrange $argv 2 end]
 if {$output eq "" || ![llength $run_names]} {
@@ -191,20 +135,11 @@ foreach run_name $run_names {
     }
 
     set problems {}
-    set status ""
-    set seconds ""
+    set files [rst::run_folder $folder]
+    dict with files {}
     set samples 0
-    set log ""
-    foreach {name variable} {status status samples samples} {
-        if {[file exists [file join $folder $name]]} {
-            set $variable [string trim [read_text [file join $folder $name]]]
-        }
-    }
-    if {[file exists [file join $folder time]]} {
-        set seconds [lindex [split [string trim [read_text [file join $folder time]]] \n] end]
-    }
-    if {[file exists [file join $folder sim.log]]} {
-        set log [read_text [file join $folder sim.log]]
+    if {[file exists [file join $folder samples]]} {
+        set samples [string trim [rst::read_file [file join $folder samples]]]
     }
     if {$status eq ""} {
         lappend problems "no status, the run did not finish"
@@ -240,7 +175,7 @@ foreach run_name $run_names {
         foreach file {command.log run.log} {
             set bench_log [file join $folder sim spec $bench $folder_name $file]
             if {[file exists $bench_log]} {
-                set figures [figures_of $bench_log]
+                set figures [rst::figures $bench_log {[-+0-9.e]+|[-+]?nan|[-+]?inf}]
                 break
             }
         }
@@ -251,7 +186,7 @@ foreach run_name $run_names {
         # blocks that this run took from their extraction
         set cells_file [file join $folder sim spec $bench $folder_name cells.spice]
         if {[file exists $cells_file]} {
-            set cells_text [read_text $cells_file]
+            set cells_text [rst::read_file $cells_file]
             set cells [lmap {whole cell} [regexp -all -inline -line {^\* (\w+), extracted by} $cells_text] {set cell}]
             foreach {whole cell} [regexp -all -inline -line {^\.include\s+"?\S*/extracted/(\w+)[.\w]*\.spice"?} $cells_text] {
                 lappend cells $cell
@@ -274,7 +209,7 @@ foreach run_name $run_names {
     foreach result $results {
         lassign $result sample figures
         foreach {name value} $figures {
-            if {![finite $value]} {
+            if {![rst::finite $value]} {
                 lappend problems "$bench.$name is $value at sample $sample"
                 continue
             }
@@ -286,7 +221,7 @@ foreach run_name $run_names {
                     continue
                 }
                 set entry [list [dict get $row name] [row_source $row] "$bench.$name" \
-                    [row_limit $row] [number $value] [expr {$sample eq "nominal" ? "$config, $corner" : "$config, $corner, sample $sample"}]]
+                    [row_limit $row] [rst::number $value] [expr {$sample eq "nominal" ? "$config, $corner" : "$config, $corner, sample $sample"}]]
                 if {[dict exists $row corners] && $corner ni [dict get $row corners]} {
                     lappend outside [linsert $entry end [join [dict get $row corners] ", "]]
                 } else {
@@ -333,7 +268,7 @@ tables below are written by crossings/report.tcl from the run folders under
 build/crossings.
 
 }
-append text [rst_table {Corner Process Supply Temperature Passives} $corner_rows]
+append text [rst::table {Corner Process Supply Temperature Passives} $corner_rows]
 
 append text {The blocks and their benches are:
 
@@ -370,52 +305,37 @@ Misses
 
 }
 if {[llength $misses]} {
-    append text [rst_table {Row Source Figure Limit Value Run} $misses]
+    append text [rst::table {Row Source Figure Limit Value Run} $misses]
 } else {
     append text "Every figure meets its rows at the crossings.\n\n"
 }
 
-append text "Rows given at other corners\n---------------------------\n\n"
+append text [rst::heading "Rows given at other corners" -]
 if {[llength $outside]} {
-    append text [rst_table {Row Source Figure Limit Value Run {Row's corners}} $outside]
+    append text [rst::table {Row Source Figure Limit Value Run {Row's corners}} $outside]
 } else {
     append text "No figure misses a row that the specification gives only at other corners.\n\n"
 }
 
-append text "Failed runs\n-----------\n\n"
-if {[llength $failures]} {
-    foreach failure $failures {
-        lassign $failure run_name problems
-        append text "- $run_name: [join $problems {; }]\n"
-    }
-    append text \n
-} else {
-    append text "Every run finished and printed its figures.\n\n"
-}
+append text [rst::heading "Failed runs" -]
+append text [rst::failures $failures "Every run finished and printed its figures."]
 
-append text "Runs\n----\n\n"
+append text [rst::heading Runs -]
 set cpu_total 0.0
-foreach run $runs {
-    set seconds [dict get $run seconds]
-    if {[llength $seconds] == 3} {
-        set cpu_total [expr {$cpu_total + [lindex $seconds 1] + [lindex $seconds 2]}]
-    }
-}
-append text "The runs took [format %.0f [expr {$cpu_total / 60}]] CPU minutes in all.\n\n"
 set run_rows {}
 foreach run $runs {
-    set seconds [dict get $run seconds]
-    set wall [expr {[llength $seconds] == 3 ? [format %.0f [lindex $seconds 0]] : "?"}]
-    set cpu [expr {[llength $seconds] == 3 ? [format %.0f [expr {[lindex $seconds 1] + [lindex $seconds 2]}]] : "?"}]
+    lassign [rst::times [dict get $run seconds]] wall cpu cpu_seconds
+    set cpu_total [expr {$cpu_total + $cpu_seconds}]
     set samples [expr {[llength [dict get $run results]] - 1}]
     lappend run_rows [list [dict get $run config] [dict get $run bench] [dict get $run corner] \
         [expr {$samples ? "nominal and $samples" : "nominal"}] [dict get $run extracted] $wall $cpu \
         [expr {[dict get $run failed] ? "failed" : "finished"}]]
 }
-append text [rst_table {Configuration Bench Corner Samples Extracted {Wall (s)} {CPU (s)} Run} $run_rows]
+append text "The runs took [format %.0f [expr {$cpu_total / 60}]] CPU minutes in all.\n\n"
+append text [rst::table {Configuration Bench Corner Samples Extracted {Wall (s)} {CPU (s)} Run} $run_rows]
 
 # one table per bench, a column per corner or sample
-append text "Figures\n-------\n\n"
+append text [rst::heading Figures -]
 set benches {}
 foreach run $runs {
     dict lappend benches "[dict get $run config].[dict get $run bench]" $run
@@ -437,12 +357,11 @@ dict for {key bench_runs} $benches {
                 if {$name ni $names} {
                     lappend names $name
                 }
-                dict lappend values $name,$column [number $value]
+                dict lappend values $name,$column [rst::number $value]
             }
         }
     }
-    set title "$bench ($config)"
-    append text "$title\n[string repeat ~ [string length $title]]\n\n"
+    append text [rst::heading "$bench ($config)" ~]
     set rows {}
     foreach name $names {
         set row [list $name]
@@ -456,14 +375,12 @@ dict for {key bench_runs} $benches {
         lappend rows $row
     }
     if {[llength $rows]} {
-        append text [rst_table [linsert $columns 0 Figure] $rows]
+        append text [rst::table [linsert $columns 0 Figure] $rows]
     } else {
         append text "No run of this bench printed a figure.\n\n"
     }
 }
 
-set handle [open $output w]
-puts -nonewline $handle [string trimright $text]\n
-close $handle
+rst::write $output $text
 puts "$output: [llength $runs] runs, [llength $misses] misses, [llength $outside] misses of rows given at other corners, [llength $failures] failed runs"
 exit [expr {[llength $failures] ? 1 : 0}]

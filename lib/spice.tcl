@@ -118,3 +118,108 @@ proc ::spice::fresh_folder {prefix} {
     }
     error "$prefix: no free run folder under [pwd]"
 }
+
+# A netlist with its .include lines read in place, a relative include taken
+# from the including file's folder
+proc ::spice::netlist_text {path {who spice}} {
+    set lines {}
+    foreach line [split [read_source $path $who] \n] {
+        if {[regexp -nocase {^\s*\.include\s+"?([^"\s]+)"?} $line -> included]} {
+            if {[file pathtype $included] ne "absolute"} {
+                set included [file join [file dirname $path] $included]
+            }
+            lappend lines [netlist_text $included $who]
+        } else {
+            lappend lines $line
+        }
+    }
+    return [join $lines \n]
+}
+
+# Subcircuits of a netlist text in lower case, as name to ports and the
+# word lists of its lines, with comments dropped and continuation lines joined
+proc ::spice::subcircuits {text} {
+    set joined {}
+    foreach line [split [string tolower $text] \n] {
+        regsub {(;|\s\$\s).*$} $line {} line
+        if {[string index [string trimleft $line] 0] eq "+"} {
+            set last [expr {[llength $joined] - 1}]
+            lset joined $last "[lindex $joined $last] [string range [string trimleft $line] 1 end]"
+        } else {
+            lappend joined $line
+        }
+    }
+    set found [dict create]
+    set name ""
+    foreach line $joined {
+        set words [regexp -all -inline {\S+} $line]
+        if {![llength $words] || [string index [lindex $words 0] 0] eq "*"} {
+            continue
+        }
+        if {[lindex $words 0] eq ".subckt"} {
+            set name [lindex $words 1]
+            set ports [lmap word [lrange $words 2 end] {if {[string match *=* $word]} continue; set word}]
+            dict set found $name [dict create ports $ports lines {}]
+        } elseif {[lindex $words 0] eq ".ends"} {
+            set name ""
+        } elseif {$name ne ""} {
+            dict with found $name {
+                lappend lines $words
+            }
+        }
+    }
+    return $found
+}
+
+# Kit devices of a subcircuit as {path nodes model}, flattened through the
+# subcircuits it instantiates. A node is named as ngspice names it under
+# the instance prefix, unless mapping gives the outer node of a port.
+proc ::spice::devices {cells name prefix mapping} {
+    set result {}
+    foreach words [dict get $cells $name lines] {
+        set instance [lindex $words 0]
+        set pins [lmap word [lrange $words 1 end] {if {[string match *=* $word]} continue; set word}]
+        set type [lindex $pins end]
+        set pins [lrange $pins 0 end-1]
+        set nodes [lmap pin $pins {
+            if {[dict exists $mapping $pin]} {
+                dict get $mapping $pin
+            } else {
+                string cat $prefix . $pin
+            }
+        }]
+        if {[string index $instance 0] eq "x" && [dict exists $cells $type]} {
+            set inner [dict create 0 0]
+            foreach port [dict get $cells $type ports] node $nodes {
+                dict set inner $port $node
+            }
+            lappend result {*}[devices $cells $type $prefix.$instance $inner]
+        } else {
+            lappend result [list $prefix.$instance $nodes $type]
+        }
+    }
+    return $result
+}
+
+# Rows of a file written by wrdata with wr_singlescale, each without its
+# scale column, checked for their count, width and finite numbers
+proc ::spice::wrdata_rows {path count width {who spice}} {
+    set file [file tail $path]
+    set rows {}
+    foreach line [split [string trim [read_source $path $who]] \n] {
+        set row [lrange [regexp -all -inline {\S+} $line] 1 end]
+        if {[llength $row] != $width} {
+            error "$who: $file has the row '$line', expected $width values"
+        }
+        foreach value $row {
+            if {![string is double -strict $value] || [string match -nocase *nan* $value] || [string match -nocase *inf* $value]} {
+                error "$who: $file holds '$value'"
+            }
+        }
+        lappend rows $row
+    }
+    if {[llength $rows] != $count} {
+        error "$who: $file holds [llength $rows] rows, expected $count"
+    }
+    return $rows
+}

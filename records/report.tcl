@@ -1,27 +1,18 @@
 # Writes doc/records.rst from the run folders of make records
 # usage: tclsh records/report.tcl RUNS_DIR OUTPUT.rst TRANSISTOR_CURVES RUN ...
 package require Tcl 8.6
+lappend auto_path [file join [file dirname [file normalize [info script]]] .. lib]
+package require vco_rst
 
 set target_mhz 4870.0
 set bands {0 1 2 3 4 5 6 7}
 set marks {02 0.2 06 0.6 10 1.0}
 
-proc read_text {path} {
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
-proc finite {value} {
-    return [expr {[string is double -strict $value] && ![catch {expr {abs($value) < Inf}} result] && $result}]
-}
-
 # Corners of the specification, name to {process vdd temp}
 proc read_corners {path} {
     set corners [dict create]
     set current {}
-    foreach line [concat [split [read_text $path] \n] {[[end]]}] {
+    foreach line [concat [split [rst::read_file $path] \n] {[[end]]}] {
         set line [string trim $line]
         if {[string index $line 0] eq "\["} {
             if {[dict exists $current name]} {
@@ -40,21 +31,10 @@ proc read_corners {path} {
     return $corners
 }
 
-# 'name = number' lines of one bench run
-proc figures_of {path} {
-    set figures [dict create]
-    foreach line [split [read_text $path] \n] {
-        if {[regexp -nocase {^\s*(\w+)\s*=\s*(\S+)\s*$} $line -> name value]} {
-            dict set figures $name $value
-        }
-    }
-    return $figures
-}
-
 # Rows of a curves file as band -> {vtune freq_mhz} pairs
 proc read_curves {path} {
     set curves [dict create]
-    foreach line [split [read_text $path] \n] {
+    foreach line [split [rst::read_file $path] \n] {
         set words [regexp -all -inline {\S+} $line]
         if {[llength $words] < 3 || [string index [lindex $words 0] 0] eq "#"} {
             continue
@@ -75,47 +55,6 @@ proc crossing {pairs target} {
         }
     }
     return {}
-}
-
-proc rst_table {header rows} {
-    set widths [lmap cell $header {string length $cell}]
-    foreach row $rows {
-        set column 0
-        foreach cell $row {
-            lset widths $column [expr {max([lindex $widths $column], [string length $cell])}]
-            incr column
-        }
-    }
-    set border [join [lmap width $widths {string repeat = $width}] "  "]
-    set lines [list $border]
-    foreach row [linsert $rows 0 $header] {
-        lappend lines [string trimright [join [lmap cell $row width $widths {format %-*s $width $cell}] "  "]]
-        if {$row eq $header} {
-            lappend lines $border
-        }
-    }
-    lappend lines $border
-    return "[join $lines \n]\n\n"
-}
-
-# Words filled to lines of at most 72 characters
-proc paragraph {words} {
-    set lines {}
-    set line ""
-    foreach word [regexp -all -inline {\S+} $words] {
-        if {$line ne "" && [string length "$line $word"] > 72} {
-            lappend lines $line
-            set line $word
-        } else {
-            set line [string trimleft "$line $word"]
-        }
-    }
-    lappend lines $line
-    return "[join $lines \n]\n\n"
-}
-
-proc heading {title mark} {
-    return "$title\n[string repeat $mark [string length $title]]\n\n"
 }
 
 lassign $argv runs_dir output transistor_curves
@@ -143,18 +82,8 @@ foreach run_name $run_names {
     }
     set folder [file join $runs_dir $run_name]
     set problems {}
-    set status ""
-    set seconds ""
-    set log ""
-    if {[file exists [file join $folder status]]} {
-        set status [string trim [read_text [file join $folder status]]]
-    }
-    if {[file exists [file join $folder time]]} {
-        set seconds [lindex [split [string trim [read_text [file join $folder time]]] \n] end]
-    }
-    if {[file exists [file join $folder sim.log]]} {
-        set log [read_text [file join $folder sim.log]]
-    }
+    set files [rst::run_folder $folder]
+    dict with files {}
     if {$status eq ""} {
         lappend problems "no status, the run did not finish"
     } elseif {$status != 0} {
@@ -168,10 +97,10 @@ foreach run_name $run_names {
     set figures [dict create]
     set logs [glob -nocomplain [file join $folder sim spec records * command.log]]
     if {[llength $logs] == 1} {
-        set figures [figures_of [lindex $logs 0]]
+        set figures [dict create {*}[rst::figures [lindex $logs 0]]]
         set bench_log [file join [file dirname [lindex $logs 0]] bench.log]
         if {[file exists $bench_log]} {
-            foreach line [split [read_text $bench_log] \n] {
+            foreach line [split [rst::read_file $bench_log] \n] {
                 if {[string match "bench failed*" $line]} {
                     lappend problems $line
                 }
@@ -195,12 +124,12 @@ foreach run_name $run_names {
     foreach name $names {
         if {![dict exists $figures $name]} {
             lappend problems "no figure $name"
-        } elseif {![finite [dict get $figures $name]]} {
+        } elseif {![rst::finite [dict get $figures $name]]} {
             lappend problems "$name is [dict get $figures $name]"
         }
     }
     dict for {name value} $figures {
-        if {[string match band*_lock_v $name] && ![finite $value]} {
+        if {[string match band*_lock_v $name] && ![rst::finite $value]} {
             lappend problems "$name is $value"
         }
     }
@@ -220,7 +149,7 @@ proc run_label {name run} {
 }
 
 proc value_mhz {run name} {
-    return [format %.1f [dict get $run figures $name]]
+    return [rst::number [dict get $run figures $name] %.1f]
 }
 
 # 4.87 GHz in one band of a run: the tune voltage, or the miss
@@ -228,7 +157,7 @@ proc lock_text {run band} {
     global target_mhz
     set figures [dict get $run figures]
     if {[dict exists $figures band${band}_lock_v]} {
-        return "[format %.3f [dict get $figures band${band}_lock_v]] V"
+        return "[rst::number [dict get $figures band${band}_lock_v] %.3f] V"
     }
     set high [dict get $figures band${band}_f02_mhz]
     set low [dict get $figures band${band}_f10_mhz]
@@ -245,8 +174,8 @@ set text ".. Generated by records/report.tcl from the run folders of ``make reco
    Edit the script, not this file.
 
 "
-append text [heading "Records on the model" =]
-append text [paragraph {The records are long sweeps that we run on the Verilog-A tank
+append text [rst::heading "Records on the model" =]
+append text [rst::paragraph {The records are long sweeps that we run on the Verilog-A tank
 (model/vco_tank.va) rather than on the transistors. Each run takes every
 model parameter from block simulations at its own corner and temperature,
 the same extraction that the model bench uses, and then sweeps the eight
@@ -256,7 +185,7 @@ records/vco.toml (signoff/vco.toml plus the records bench), and keeps one
 run folder each under build/records. Every frequency and tune voltage on
 this page comes from the model unless a table says it comes from the
 transistors.}]
-append text [paragraph {A run sweeps the tune voltage from 0.2 to 1.0 V in steps of 0.05 V at
+append text [rst::paragraph {A run sweeps the tune voltage from 0.2 to 1.0 V in steps of 0.05 V at
 current code 8, all eight bands in one transient per voltage. The
 frequency is read from ten periods at the end of a 50 ns transient, as on
 the transistor benches. The tune voltage at 4.87 GHz is interpolated
@@ -264,18 +193,18 @@ linearly between the two steps around it. The model only covers current
 code 8, because its tail current is taken from the current DAC at that
 code. Each run folder holds the curves as records.dat, in blocks of one
 band each (band, tune voltage, frequency in MHz, swing in V).}]
-append text [paragraph {Note that the model bench judges the model against the transistors at
+append text [rst::paragraph {Note that the model bench judges the model against the transistors at
 0.6 V only. The comparison at tt further down shows how far that holds
 over the whole tune range, and how much it moves the tune voltage at
 4.87 GHz.}]
 
 # curves
-append text [heading "Tuning curves" -]
-append text [paragraph {Frequencies are in MHz at current code 8. The last column gives the
+append text [rst::heading "Tuning curves" -]
+append text [rst::paragraph {Frequencies are in MHz at current code 8. The last column gives the
 tune voltage at 4.87 GHz, or the miss with the nearest frequency inside
 0.2 to 1.0 V.}]
 dict for {name run} $runs {
-    append text [heading "[run_label $name $run] (build/records/$name)" ~]
+    append text [rst::heading "[run_label $name $run] (build/records/$name)" ~]
     if {[dict get $run failed]} {
         append text "The run failed, see Failed runs.\n\n"
         continue
@@ -290,12 +219,12 @@ dict for {name run} $runs {
         lappend row [lock_text $run $band]
         lappend rows $row
     }
-    append text [rst_table {Band {0.2 V} {0.6 V} {1.0 V} {4.87 GHz at}} $rows]
+    append text [rst::table {Band {0.2 V} {0.6 V} {1.0 V} {4.87 GHz at}} $rows]
 }
 
 # coverage
-append text [heading "Coverage of 4.87 GHz" -]
-append text [paragraph {A run covers 4.87 GHz when at least one band reaches it inside 0.2 to
+append text [rst::heading "Coverage of 4.87 GHz" -]
+append text [rst::paragraph {A run covers 4.87 GHz when at least one band reaches it inside 0.2 to
 1.0 V at current code 8. The last column gives the band whose tune voltage
 is nearest 0.6 V, which is how the temperature hold picks its band.}]
 set rows {}
@@ -314,15 +243,15 @@ dict for {name run} $runs {
     if {[dict get $figures covered] == 1 && [dict exists $figures nearest_band]} {
         set nearest [format %d [dict get $figures nearest_band]]
         lappend rows [list build/records/$name "[dict get $run temp] C" yes [join $reached ", "] \
-            "$nearest at [format %.3f [dict get $figures nearest_lock_v]] V"]
+            "$nearest at [rst::number [dict get $figures nearest_lock_v] %.3f] V"]
     } else {
         lappend rows [list build/records/$name "[dict get $run temp] C" no none none]
     }
 }
-append text [rst_table {Run Temperature Covered {Bands that reach it} {Nearest 0.6 V}} $rows]
+append text [rst::table {Run Temperature Covered {Bands that reach it} {Nearest 0.6 V}} $rows]
 
 # temperature hold
-append text [heading "Temperature hold" -]
+append text [rst::heading "Temperature hold" -]
 set hold_names {}
 dict for {name run} $runs {
     if {[dict get $run corner] eq "tt"} {
@@ -335,11 +264,11 @@ if {[dict exists $runs tt] && ![dict get $runs tt failed] && [dict exists $runs 
     set trimmed [format %d [dict get $runs tt figures nearest_band]]
 }
 if {$trimmed eq ""} {
-    append text [paragraph {No band was chosen at 27 C, because the tt run failed or did not
+    append text [rst::paragraph {No band was chosen at 27 C, because the tt run failed or did not
 cover 4.87 GHz, so the hold has no result.}]
     lappend failures [list "temperature hold" [list "no band chosen at 27 C"]]
 } else {
-    append text [paragraph "The chip is trimmed at tt, 1.2 V and 27 C on the model. We use the
+    append text [rst::paragraph "The chip is trimmed at tt, 1.2 V and 27 C on the model. We use the
 simple band choice rather than the trim search of trim/trim.tcl, since
 the model only knows current code 8. The band whose 4.87 GHz tune voltage
 is nearest 0.6 V is chosen, here band $trimmed. The chip then keeps band
@@ -362,18 +291,18 @@ the varactor curves all follow it."]
         }
         lappend rows [list "$temp C" build/records/$name $trimmed 8 $lock]
     }
-    append text [rst_table {Temperature Run Band {Current code} {Tune voltage at 4.87 GHz}} $rows]
+    append text [rst::table {Temperature Run Band {Current code} {Tune voltage at 4.87 GHz}} $rows]
     if {$missed} {
-        append text [paragraph {At least one temperature leaves 4.87 GHz outside 0.2 to 1.0 V in the
+        append text [rst::paragraph {At least one temperature leaves 4.87 GHz outside 0.2 to 1.0 V in the
 trimmed band, so that chip would need a new band trim there.}]
     } else {
-        append text [paragraph {Every temperature that ran keeps 4.87 GHz inside 0.2 to 1.0 V in the
+        append text [rst::paragraph {Every temperature that ran keeps 4.87 GHz inside 0.2 to 1.0 V in the
 trimmed band.}]
     }
 }
 
 # model against the transistors at tt
-append text [heading "Model against the transistors at tt" -]
+append text [rst::heading "Model against the transistors at tt" -]
 set compared 0
 if {[dict exists $runs tt] && ![dict get $runs tt failed] && [file readable $transistor_curves]} {
     set curves [read_curves $transistor_curves]
@@ -395,7 +324,7 @@ if {[dict exists $runs tt] && ![dict get $runs tt failed] && [file readable $tra
                     set found [lindex $pair 1]
                 }
             }
-            if {![finite $found]} {
+            if {![rst::finite $found]} {
                 set complete 0
                 break
             }
@@ -414,12 +343,12 @@ if {[dict exists $runs tt] && ![dict get $runs tt failed] && [file readable $tra
     }
     if {$complete} {
         set compared 1
-        append text [paragraph "The transistor curves come from the curves bench of ``make plots``
+        append text [rst::paragraph "The transistor curves come from the curves bench of ``make plots``
 ($transistor_curves), at tt and current code 8 in steps of 0.2 V. The
 difference is the model's frequency less the transistors', over the
 transistors'. The last column interpolates the transistor curve over its
 coarser steps, so it is good to about 0.01 V."]
-        append text [rst_table {Band {0.2 V (%)} {0.6 V (%)} {1.0 V (%)} {4.87 GHz, model} {4.87 GHz, transistors}} $rows]
+        append text [rst::table {Band {0.2 V (%)} {0.6 V (%)} {1.0 V (%)} {4.87 GHz, model} {4.87 GHz, transistors}} $rows]
         set summary "At tt the difference lies between [format %+.2f [tcl::mathfunc::min {*}$differences]]%
 and [format %+.2f [tcl::mathfunc::max {*}$differences]]% over the tune range."
         if {$shift ne ""} {
@@ -427,47 +356,31 @@ and [format %+.2f [tcl::mathfunc::max {*}$differences]]% over the tune range."
 [format %.2f $shift] V from the transistors', and the tune voltages of the
 other runs should be read with an offset of that order."
         }
-        append text [paragraph $summary]
+        append text [rst::paragraph $summary]
     }
 }
 if {!$compared} {
-    append text [paragraph "The comparison did not run, because the tt run failed or the
+    append text [rst::paragraph "The comparison did not run, because the tt run failed or the
 transistor curves ($transistor_curves) are missing or incomplete."]
     lappend failures [list "comparison at tt" [list "no complete tt run or transistor curves at $transistor_curves"]]
 }
 
 # failures and runs
-append text [heading "Failed runs" -]
-if {[llength $failures]} {
-    foreach failure $failures {
-        lassign $failure name problems
-        append text "- $name: [join $problems {; }]\n"
-    }
-    append text \n
-} else {
-    append text "Every run finished and printed all of its figures.\n\n"
-}
+append text [rst::heading "Failed runs" -]
+append text [rst::failures $failures "Every run finished and printed all of its figures."]
 
-append text [heading "Runs" -]
+append text [rst::heading "Runs" -]
 set rows {}
 set cpu_total 0.0
 dict for {name run} $runs {
-    set seconds [dict get $run seconds]
-    set wall ?
-    set cpu ?
-    if {[llength $seconds] == 3} {
-        set wall [format %.0f [lindex $seconds 0]]
-        set cpu [format %.0f [expr {[lindex $seconds 1] + [lindex $seconds 2]}]]
-        set cpu_total [expr {$cpu_total + [lindex $seconds 1] + [lindex $seconds 2]}]
-    }
+    lassign [rst::times [dict get $run seconds]] wall cpu cpu_seconds
+    set cpu_total [expr {$cpu_total + $cpu_seconds}]
     lappend rows [list build/records/$name [dict get $run corner] [dict get $run process] "[dict get $run vdd] V" \
         "[dict get $run temp] C" $wall $cpu [expr {[dict get $run failed] ? "failed" : "finished"}]]
 }
 append text "The runs took [format %.1f [expr {$cpu_total / 60}]] CPU minutes in all.\n\n"
-append text [rst_table {Run Corner Process Supply Temperature {Wall (s)} {CPU (s)} Result} $rows]
+append text [rst::table {Run Corner Process Supply Temperature {Wall (s)} {CPU (s)} Result} $rows]
 
-set handle [open $output w]
-puts -nonewline $handle [string trimright $text]\n
-close $handle
+rst::write $output $text
 puts "$output: [dict size $runs] runs, [llength $failures] failures"
 exit [expr {[llength $failures] ? 1 : 0}]
