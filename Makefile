@@ -39,6 +39,11 @@ run: extracted model
 accuracy: extracted model
 	signoff sim signoff/vco.toml accuracy --corner tt
 
+# small-signal resonance of the model against the transistors at typical
+.PHONY: model-ac
+model-ac: extracted model
+	signoff sim signoff/vco.toml model_ac --corner tt
+
 # drawn blocks, from their Magic scripts
 .PHONY: layout layout-png
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

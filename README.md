@@ -125,10 +125,11 @@ scripts, `make extracted` extracts them for the whole circuit, and
 `make layout-png` draws doc/vco_core_layout.png and doc/band_bank_layout.png.
 `make model` compiles the Verilog-A model (model/vco_tank.va) with OpenVAF.
 `make accuracy` runs the step and length check of the frequency points
-(doc/accuracy.rst), `make crossings` runs the crossings of the ranges
+(doc/accuracy.rst), `make model-ac` the model's small-signal comparison
+(doc/model_bias.rst), `make crossings` runs the crossings of the ranges
 (doc/crossings.rst), `make records` the long records on the model
 (doc/records.rst), and `make plots` the datasheet's plots, which installs
-gnuplot-nox when it is missing. These four run outside CI.
+gnuplot-nox when it is missing. These five run outside CI.
 
 ## Tools
 
