@@ -704,6 +704,55 @@ let np_im = -imag(i(vn))
     return [list [list $ppRe $ppIm] [list $npRe $npIm]]
 }
 
+# LO buffer under a differential voltage held on its inputs: each side's
+# differential capacitance, with the two polarities averaged as the swing
+# averages them. The pair switching takes the gates' channel charge away,
+# which the operating point alone does not show.
+proc ::model::buffer_swing {bias drain} {
+    variable frequency
+    variable omega
+    set differences [grid 0 1.6 0.1]
+    set control ""
+    foreach difference $differences {
+        foreach sign {1 -1} {
+            set half [expr {$sign * $difference / 2}]
+            append control "alter vp dc=[expr {$drain + $half}]\nalter vn dc=[expr {$drain - $half}]\n"
+            append control "ac lin 1 $frequency $frequency\nlet side = imag(-i(vp))\n"
+            append control [keep buffer_swing side side]
+        }
+    }
+    simulate buffer_swing "Vp outp 0 $drain ac 1\nVn outn 0 $drain ac -1\n[buffer_circuit $bias]" $control
+    set rows [kept buffer_swing side [expr {2 * [llength $differences]}] 1]
+    set points {}
+    foreach difference $differences {plus minus} $rows {
+        lappend points [list $difference [expr {($plus + $minus) / (2 * $omega)}]]
+    }
+    set top [lindex $points 0 1]
+    return [lmap point $points {
+        lassign $point difference capacitance
+        list $difference [expr {$top - $capacitance}]
+    }]
+}
+
+proc ::model::buffer_residuals {points list} {
+    set p [device_parameters {c_buffer_swing u_buffer w_buffer} [list [expr {[lindex $list 0] * 1e-15}] {*}[lrange $list 1 end]]]
+    return [lmap point $points {
+        lassign $point difference drop
+        expr {([::device::buffer_drop $p $difference] - $drop) * 1e15}
+    }]
+}
+
+proc ::model::fit_buffer_swing {points} {
+    set high [lindex $points end 1]
+    lassign [::fit::levenberg [list ::model::buffer_residuals $points] [list [expr {$high * 1e15}] 0.4 0.2] \
+        {1e-3 1e-5 1e-5} 80] fitted spread
+    foreach name {c_buffer_swing u_buffer w_buffer} value $fitted index {0 1 2} {
+        set_value $name [expr {$index == 0 ? $value * 1e-15 : $value}]
+    }
+    ::bench::log [format "buffer swing fit: %.3g fF drop, u %.3g V, w %.3g V, rms error %.3g fF" \
+        [lindex $fitted 0] [lindex $fitted 1] [lindex $fitted 2] $spread]
+}
+
 # Estimated wire loads of the top level, read from its capacitors to vss
 proc ::model::wires {} {
     set cells [::spice::subcircuits [::spice::read_source [file join $::bench::root cells vco.spice] model]]
@@ -732,6 +781,7 @@ proc ::model::grid {from to step} {
 proc ::model::extract {} {
     set vdd $::env(SIGNOFF_VDD)
     set ::model::core [::model::core_nodes]
+    ::model::set_value f_test $::model::frequency
 
     # bias, coils and tail current
     set bias [::model::bias]
@@ -792,6 +842,7 @@ proc ::model::extract {} {
     }
     set bufferPair [::model::buffer $bias $drain]
     ::model::tank_load buffer {*}$bufferPair
+    ::model::fit_buffer_swing [::model::buffer_swing $bias $drain]
     set wires [::model::wires]
     ::model::set_value c_drain [expr {[::model::value c_drain] + ([dict get $wires outp] + [dict get $wires outn]) / 2}]
     ::model::set_value c_source [expr {[::model::value c_source] + ([dict get $wires srcp] + [dict get $wires srcn]) / 2}]

@@ -87,3 +87,13 @@ proc ::device::varactor_loss {p u} {
     return [expr {[dict get $p r_var0] + [dict get $p r_var1] * $step
         + [dict get $p r_var2] * $step / cosh(($u - [dict get $p u_rvar]) / [dict get $p w_rbump])}]
 }
+
+# Buffer input under a differential voltage v: the drop of each side's
+# capacitance from its value at v = 0, a flat-topped step of height c_buffer_swing
+proc ::device::buffer_drop {p v} {
+    set u [dict get $p u_buffer]
+    set w [dict get $p w_buffer]
+    set top [expr {tanh($u / $w)}]
+    set bump [expr {0.5 * (tanh(($v + $u) / $w) - tanh(($v - $u) / $w))}]
+    return [expr {[dict get $p c_buffer_swing] * (1 - $bump / $top)}]
+}

@@ -15,12 +15,12 @@ module vco_tank(outp, outn, vtune, vdd, gnd);
     electrical wellp0, wellp1, wellp2, welln0, welln1, welln2;
     electrical varp0, varp1, varp2, varn0, varn1, varn2;
 
-    // loads in series form
-    electrical bankp, bankn, bankx, bufferp, buffern, bufferx;
-
     // Each coil carries its current on a node of its own, 1 V for each milliampere.
     // The branch form V(br) <+ ddt(l * I(br)) rang 0.12% off a SPICE inductor.
     electrical coilp, coiln, sourcep, sourcen;
+
+    // frequency at which the loads were fitted
+    parameter real f_test = 4.87e9;
 
     // band code, one for each instance
     (*type="instance"*) parameter integer band = 0 from [0:7];
@@ -105,6 +105,9 @@ module vco_tank(outp, outn, vtune, vdd, gnd);
     parameter real r_buffer_ground = 1;
     parameter real c_buffer_across = 1e-18;
     parameter real r_buffer_across = 1;
+    parameter real c_buffer_swing = 0;
+    parameter real u_buffer = 0.4;
+    parameter real w_buffer = 0.2;
 
     // tail node
     parameter real c_tail = 40e-15;
@@ -197,6 +200,39 @@ module vco_tank(outp, outn, vtune, vdd, gnd);
         end
     endfunction
 
+    // A load's series r and c, fitted at the test frequency, drawn as the
+    // same admittance in shunt form. Series branches on internal nodes
+    // left one side's capacitance out of the matrix (doc/model_bias.rst).
+    analog function real shunt_g;
+        input r, c;
+        real r, c, x;
+        begin
+            x = 2 * `M_PI * f_test * r * c;
+            shunt_g = x * x / (r * (1 + x * x));
+        end
+    endfunction
+
+    analog function real shunt_c;
+        input r, c;
+        real r, c, x;
+        begin
+            x = 2 * `M_PI * f_test * r * c;
+            shunt_c = c / (1 + x * x);
+        end
+    endfunction
+
+    // Charge across the tank that takes the buffer's swing-driven drop off
+    // each side's capacitance: the integral of buffer_drop over v
+    analog function real buffer_charge;
+        input v;
+        real v;
+        begin
+            buffer_charge = c_buffer_swing * (v - 0.5 * w_buffer
+                * (log_cosh((v + u_buffer) / w_buffer) - log_cosh((v - u_buffer) / w_buffer))
+                / tanh(u_buffer / w_buffer));
+        end
+    endfunction
+
     analog begin
         case (band)
             0: begin c_bank_ground = c_bank_ground0; r_bank_ground = r_bank_ground0;
@@ -283,20 +319,19 @@ module vco_tank(outp, outn, vtune, vdd, gnd);
         I(vtune, varn1) <+ ddt(varactor_charge(V(vtune, varn1)));
         I(vtune, varn2) <+ ddt(varactor_charge(V(vtune, varn2)));
 
-        // band bank
-        I(outp, bankp) <+ V(outp, bankp) / r_bank_ground;
-        I(bankp, gnd) <+ ddt(c_bank_ground * V(bankp, gnd));
-        I(outn, bankn) <+ V(outn, bankn) / r_bank_ground;
-        I(bankn, gnd) <+ ddt(c_bank_ground * V(bankn, gnd));
-        I(outp, bankx) <+ V(outp, bankx) / r_bank_across;
-        I(bankx, outn) <+ ddt(c_bank_across * V(bankx, outn));
-
-        // buffer input
-        I(outp, bufferp) <+ V(outp, bufferp) / r_buffer_ground;
-        I(bufferp, gnd) <+ ddt(c_buffer_ground * V(bufferp, gnd));
-        I(outn, buffern) <+ V(outn, buffern) / r_buffer_ground;
-        I(buffern, gnd) <+ ddt(c_buffer_ground * V(buffern, gnd));
-        I(outp, bufferx) <+ V(outp, bufferx) / r_buffer_across;
-        I(bufferx, outn) <+ ddt(c_buffer_across * V(bufferx, outn));
+        // band bank and buffer input
+        I(outp, gnd) <+ shunt_g(r_bank_ground, c_bank_ground) * V(outp, gnd)
+            + ddt(shunt_c(r_bank_ground, c_bank_ground) * V(outp, gnd));
+        I(outn, gnd) <+ shunt_g(r_bank_ground, c_bank_ground) * V(outn, gnd)
+            + ddt(shunt_c(r_bank_ground, c_bank_ground) * V(outn, gnd));
+        I(outp, outn) <+ shunt_g(r_bank_across, c_bank_across) * V(outp, outn)
+            + ddt(shunt_c(r_bank_across, c_bank_across) * V(outp, outn));
+        I(outp, gnd) <+ shunt_g(r_buffer_ground, c_buffer_ground) * V(outp, gnd)
+            + ddt(shunt_c(r_buffer_ground, c_buffer_ground) * V(outp, gnd));
+        I(outn, gnd) <+ shunt_g(r_buffer_ground, c_buffer_ground) * V(outn, gnd)
+            + ddt(shunt_c(r_buffer_ground, c_buffer_ground) * V(outn, gnd));
+        I(outp, outn) <+ shunt_g(r_buffer_across, c_buffer_across) * V(outp, outn)
+            + ddt(shunt_c(r_buffer_across, c_buffer_across) * V(outp, outn));
+        I(outp, outn) <+ ddt(-0.5 * buffer_charge(V(outp, outn)));
     end
 endmodule

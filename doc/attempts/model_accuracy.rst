@@ -1,0 +1,40 @@
+The model row against the 0.3% design aim
+=========================================
+
+The model row's limit is 1%. The design aims at 0.3% or less at every
+corner and band code, so that the model can stand in for the transistors in
+records and in the radio team's system runs. Stage 4 ended at 0.54 to
+0.96%, high at every band.
+
+Each attempt below was run with the model bench and the model_ac bench
+(``signoff sim signoff/vco.toml model --corner tt``, ``--corner ss_hot``
+and the same for model_ac) on the design as it stood. doc/model_bias.rst
+has the tables.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Lever and why
+     - Worst row figure, tt / ss_hot
+   * - 1
+     - The loads in shunt form. The small-signal comparison showed the bias
+       to be linear, and a differential probe showed the model unbalanced,
+       with one side's buffer capacitance missing from the matrix
+     - 0.468% / not run (model now low)
+   * - 2
+     - The buffer's input capacitance under the swing, fitted from a sweep of
+       the buffer alone. The large-signal error was 0.3% larger than the
+       small-signal one, and the buffer alone showed 1.6 fF a side less under
+       a 1.6 V swing
+     - 0.306% / 0.319% with the other blocks as schematics; 0.314% / 0.328%
+       with every block extracted
+   * - 3
+     - Not yet made. Block removal places the remaining linear 1.2 fF a side
+       in the core's own characterisation (core, source coils, tail and wires
+       read 0.68 fF more across the drains in the model at 4.87 GHz), which
+       should be exact at the operating point. The lever is that
+       characterisation, and its cause has not been found
+     -
+
+The row stays met at 1%, and the 0.3% aim stands in signoff/pending.
