@@ -19,6 +19,7 @@ unit:
 	tclsh tests/spice.test
 	tclsh tests/spice_reader.test
 	tclsh tests/rst.test
+	tclsh tests/merge.test
 	$(PYTHON_EXE) tests/tap_contacts_test.py
 
 # Stands in for Magic's licon.16, which flags every varactor finger of the kit's
@@ -48,7 +49,9 @@ model-ac: extracted model
 .PHONY: layout layout-png
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-layout: build/layout/band_bank.gds build/layout/vco_core.gds
+BLOCKS := vco_core band_bank current_dac lo_buffer bias
+
+layout: $(BLOCKS:%=build/layout/%.gds)
 
 # Magic leaves a failing script with status 0, so the GDS itself is checked.
 build/layout/%.gds: layout/%.tcl
@@ -61,7 +64,7 @@ build/layout/vco_core.gds: layout/varactor_section.tcl
 
 # Capacitance-only extraction of the drawn blocks for the whole circuit, with
 # parallel fingers merged into m
-EXTRACTED := build/extracted/vco_core.merged.spice build/extracted/band_bank.merged.spice
+EXTRACTED := $(BLOCKS:%=build/extracted/%.merged.spice)
 .PHONY: extracted
 extracted: $(EXTRACTED)
 
@@ -80,9 +83,8 @@ build/model/vco_tank.osdi: model/vco_tank.va
 	mkdir -p build/model
 	openvaf $< -o $@
 
-layout-png: build/layout/band_bank.gds build/layout/vco_core.gds
-	$(PYTHON_EXE) layout/png.py band_bank
-	$(PYTHON_EXE) layout/png.py vco_core
+layout-png: layout
+	for block in $(BLOCKS); do $(PYTHON_EXE) layout/png.py $$block || exit 1; done
 
 # Crossings of the ranges, outside CI. Each block's shortest bench runs once at
 # each crossing, two runs at a time, and the band bench under mismatch last
@@ -123,7 +125,7 @@ PLOT_CASE_startup_wave := tt_vdd_1.14
 plot_dir = build/plots/$(1)/spec/$(1)/$(or $(PLOT_CASE_$(1)),tt)
 
 plots: layout-png $(PLOTS)
-	@for png in $(PLOTS) doc/vco_core_layout.png doc/band_bank_layout.png; do \
+	@for png in $(PLOTS) $(BLOCKS:%=doc/%_layout.png); do \
 	  size=$$(stat -c %s $$png) || exit 1; \
 	  echo "$$png: $$((size / 1024)) kB"; \
 	  test $$size -lt 153600 || { echo "$$png is over 150 kB"; exit 1; }; \

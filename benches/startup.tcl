@@ -32,7 +32,10 @@ set kick_stop 5e-9
     set body "[::bench::fixture step $codes][::bench::noise_source $density $sample_time]"
     set window [expr {$stop - 10 / 4.87e9}]
     set level [expr {0.9 * $final}]
-    set control "save v(xdut.outp) v(xdut.outn)
+    # The tail current is the two source coils' sum. It carries ripple at
+    # twice the tank frequency, so its final value is the mean of the last
+    # ten cycles and its time is the first crossing of 90% of that.
+    set control "save v(xdut.outp) v(xdut.outn) l.xdut.xsourcep.l1#branch l.xdut.xsourcen.l1#branch
 tran $step $stop 0 $step
 let vd = v(xdut.outp)-v(xdut.outn)
 meas tran vhigh max vd from=$window to=$stop
@@ -40,11 +43,19 @@ meas tran vlow min vd from=$window to=$stop
 let end_swing = (vhigh-vlow)/2
 meas tran trise when vd=$level cross=1
 let t90 = trise
+let tail = l.xdut.xsourcep.l1#branch+l.xdut.xsourcen.l1#branch
+meas tran tail_mean avg tail from=$window to=$stop
+let tail_final = tail_mean
+let tail_level = 0.9*tail_mean
+meas tran tail_rise when tail=tail_level cross=1
+let tail_t90 = tail_rise
 print end_swing
 print t90
+print tail_final
+print tail_t90
 "
     set text [::spice::run [::bench::deck startup $body $control]]
-    lassign [::spice::take $text {end_swing t90}] end_swing t90
+    lassign [::spice::take $text {end_swing t90 tail_final tail_t90}] end_swing t90 tail_final tail_t90
     incr ::bench::point_count
 
     # small-signal growth from the settled operating point, 1 mV kick
@@ -76,6 +87,8 @@ wrdata $waveform vd
         [expr {$rate / 1e9}] $peaks [expr {$predicted / 1e9}] [expr {$gross * 1e3}] [expr {$loss * 1e3}] [expr {$capacitance * 1e15}]]
 
     ::bench::figure t90_ns [expr {$t90 * 1e9}]
+    ::bench::figure tail_t90_ns [expr {$tail_t90 * 1e9}]
+    ::bench::figure tail_final_ma [expr {$tail_final * 1e3}]
     ::bench::figure final_swing_v $final
     ::bench::figure end_swing_v $end_swing
     ::bench::figure end_over_final [expr {$end_swing / $final}]

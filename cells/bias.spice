@@ -2,8 +2,9 @@
 .subckt bias iref vbias vbn vbuf vvar0 vvar1 vvar2 vdd vss
 
 * input cascode mirror, self-biased by Rin
-* 7.5 kohm: 0.14 V across it puts M0 at 0.13 V drain-source and the pin near 0.7 V
-XRin iref nmir vss sky130_fd_pr__res_high_po w=0.5 l=10.2
+* 7.35 kohm: 0.14 V across it puts M0 at 0.13 V drain-source and the pin near 0.7 V.
+* Drawn 0.69 um wide, the narrowest kit generator over the former 0.5 um, at the same value.
+XRin iref nmir vss sky130_fd_pr__res_high_po_0p69 l=14.25
 * cascodes at 0.5 um, shorter than M0 so that their lower Vgs leaves M0 in saturation
 XMc0 nmir iref ncas0 vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 * 4 fingers of 4 um x 1 um at 5 uA each: weak inversion, so the pin stays low
@@ -17,8 +18,9 @@ XMc1 vcp iref ncas1 vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.5 nf=8 ad=4.64 as=5
 * a threshold near 1 V at this length and would not fit under 1.14 V.
 XMP0 pd0 vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=0.5 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9
 XMPc0 vp vcp pd0 vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=1 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9
-* 5.5 kohm: 0.22 V, about 0.11 V across every main device; more starves the NMOS side at ss, -40 C
-XRp vp vcp vss sky130_fd_pr__res_high_po w=0.5 l=7.2
+* 5.39 kohm: 0.22 V, about 0.11 V across every main device; more starves the NMOS side at ss, -40 C.
+* 0.69 um wide as Rin, same value.
+XRp vp vcp vss sky130_fd_pr__res_high_po_0p69 l=10.11
 
 * vbn leg, 110 uA, a replica of one DAC cell at a tail of about 0.25 V
 * DAC mirror unit: one nfet_01v8 finger of 7.5 um x 0.5 um at 27.5 uA. The reference here is
@@ -37,8 +39,8 @@ XMPk pdk vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=2 ad=2.32 as=4.64 
 XMPck vcn vcp pdk vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 * 1 uA/um, low enough that vcn stays under the PMOS compliance at ss, -40 C
 XMcd vcn vcn ncd vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-* 24.9 kohm: 0.25 V replica tail, the bottom of the DAC's range
-XRc ncd vss vss sky130_fd_pr__res_high_po w=0.5 l=36.4
+* 24.4 kohm: 0.25 V replica tail, the bottom of the DAC's range. 0.69 um wide as Rin, same value.
+XRc ncd vss vss sky130_fd_pr__res_high_po_0p69 l=50.42
 
 * vbuf leg, 25 uA
 * Buffer mirror unit: one nfet_01v8 finger of 4 um x 0.5 um at 25 uA. The reference is one
@@ -51,7 +53,9 @@ XMbuf nbuf vbuf vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 p
 * core gate bias, vdd filtered
 * The gates follow vdd so that the tail keeps vdd minus the core's Vgs (about 0.8 V);
 * a ground-referred gate bias left the tail near 0.1 V at 1.14 V. 20 kohm with 0.2 pF: 4 ns.
-XRb vdd vbias vss sky130_fd_pr__res_high_po w=0.35 l=20
+* The kit's 0.35 um generator reads higher per micron than the generic model, so 17.87 um
+* keeps the former 20 um's 20.4 kohm.
+XRb vdd vbias vss sky130_fd_pr__res_high_po_0p35 l=17.87
 XCb vbias vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * varactor ladder, 0.4 mA
@@ -62,9 +66,11 @@ XCb vbias vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * 0.1 pF of decoupling each.
 XMPv pdv vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=640 l=0.5 nf=80 ad=92.8 as=95.12 pd=663.2 ps=679.78
 XMPcv vvar2 vcp pdv vdd sky130_fd_pr__pfet_01v8_lvt w=640 l=1 nf=80 ad=92.8 as=95.12 pd=663.2 ps=679.78
-XR2 vvar2 vvar1 vss sky130_fd_pr__res_high_po w=10 l=18.4
-XR1 vvar1 vvar0 vss sky130_fd_pr__res_high_po w=10 l=18.4
-XR0 vvar0 vss vss sky130_fd_pr__res_high_po w=10 l=6.5
+* Drawn 5.73 um wide, the kit's widest generator, at the values of the former 10 um
+* (625 and 248 ohm)
+XR2 vvar2 vvar1 vss sky130_fd_pr__res_high_po_5p73 l=9.865
+XR1 vvar1 vvar0 vss sky130_fd_pr__res_high_po_5p73 l=9.865
+XR0 vvar0 vss vss sky130_fd_pr__res_high_po_5p73 l=3.185
 XCv2 vvar2 vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 XCv1 vvar1 vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 XCv0 vvar0 vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
@@ -99,7 +105,4 @@ XCsu3 vdd jp sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 * vp undershoots by 0.1 to 0.2 V, and the PMOS reference pulls it back within about 10 ns
 XMip vp jp vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* estimated wire loads
-Cvp vp vss 10f
-Cvcp vcp vss 10f
 .ends bias

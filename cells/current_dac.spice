@@ -58,8 +58,4 @@ XM36 m36 vbn vss vss sky130_fd_pr__nfet_01v8 w=60 l=0.5 nf=8 ad=8.7 as=10.875 pd
 XS36 tail cur3 m36 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 XM37 m37 vbn vss vss sky130_fd_pr__nfet_01v8 w=60 l=0.5 nf=8 ad=8.7 as=10.875 pd=62.32 ps=77.9
 XS37 tail cur3 m37 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-
-* estimated wire loads
-Ctail tail vss 30f
-Cvbn vbn vss 20f
 .ends current_dac

@@ -9,16 +9,13 @@ XM2 lop inn tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=4 ad=1.16 as=1.74
 
 * loads
 * about 345 ohm: 0.45 V differential peak at 1.2 mA, pole near 10 GHz with the divider gate and wire
-XR1 vdd lon vss sky130_fd_pr__res_high_po w=2 l=0.9
-XR2 vdd lop vss sky130_fd_pr__res_high_po w=2 l=0.9
+* The kit's generator draws res_high_po only in its fixed widths, so the 2 um x 0.9 um
+* load became 2.85 um x 1.4 um, which gives the same 343 ohm at tt.
+XR1 vdd lon vss sky130_fd_pr__res_high_po_2p85 l=1.4
+XR2 vdd lop vss sky130_fd_pr__res_high_po_2p85 l=1.4
 
 * tail, 1.2 mA
 * Buffer mirror unit: one nfet_01v8 finger of 4 um x 0.5 um at 25 uA. The bias block's vbuf
 * diode is one finger and the tail is 48 (1:48).
 XMt tail vbuf vss vss sky130_fd_pr__nfet_01v8 w=192 l=0.5 nf=48 ad=27.84 as=29 pd=205.92 ps=214.5
-
-* estimated wire loads
-Clop lop vss 5f
-Clon lon vss 5f
-Ctail tail vss 10f
 .ends lo_buffer

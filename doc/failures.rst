@@ -248,3 +248,49 @@ capacitor (accuracy bench at every corner, design runs). The feeds are
 5 kohm, which reads 0.056% there and keeps 0.02 mS of the gain; 3 kohm
 read 0.030% in the same check. The same trade was met once before, when
 the feeds went from 10 to 3 kohm (above).
+
+One side of the model lost its buffer capacitance
+-------------------------------------------------
+The model's bank and buffer loads were series branches on internal nodes.
+In AC, the second of the two buffer branches to ground never reached the
+matrix, so the model was unbalanced and a differential probe left 3% of
+common mode (model_ac bench at tt and scratch decks on the model alone,
+design runs). The loads are now a conductance and a capacitance from each
+node with the same admittance at 4.87 GHz, which removed the imbalance and
+took the model row from 0.79% high to 0.47% low at tt
+(doc/model_bias.rst).
+
+The buffer's capacitance falls under the swing
+----------------------------------------------
+The buffer was characterised at its operating point only. Under the tank's
+1.6 V differential swing its pair is steered most of each cycle and each
+input carries about 1.6 fF less, so the model read low by another 0.16%
+(buffer alone in a scratch deck, model_ac bench at tt). The model now takes
+a swing-dependent charge fitted from a differential sweep of the buffer.
+
+Unmerged fingers doubled the CPU a point
+----------------------------------------
+The drawn DAC and bias blocks came out of the finger merge with 129 and 97
+devices against 42 and 35 in their schematics, because end fingers and
+fingers with drain and source swapped differ in their diffusion areas. A
+frequency point then took 20 s instead of 10.5 s (band bench at tt, design
+run). The merge now writes a swapped finger the other way round and merges
+fingers with the mean of each area and perimeter, which is exact for the
+junctions, and drops end dummies with every terminal on one net. A point
+takes 8.6 s with all five blocks drawn.
+
+The drawn buffer loads the tank by 6 fF a side
+----------------------------------------------
+The buffer's input wiring added about 5 fF a side, and its input reads
+16.9 fF a side extracted against 11.2 fF on the schematic (lo_buffer bench,
+tt). With the DAC and bias drawn as well, band_high fell from 4948 to
+4921 MHz at ss_cold (band bench, design run), still inside its limit.
+
+Kit resistors come in fixed widths
+----------------------------------
+The kit's res_high_po generator draws 0.35, 0.69, 1.41, 2.85 and 5.73 um
+only, so the buffer loads (2 um) and the bias block's 0.5 um and 10 um
+resistors could not be drawn as sized. Each was redrawn at the nearest
+generator width with the length that keeps its value, and the schematics
+now name the drawn device so that schematic and extraction use the same
+model.
