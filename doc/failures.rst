@@ -294,3 +294,14 @@ resistors could not be drawn as sized. Each was redrawn at the nearest
 generator width with the length that keeps its value, and the schematics
 now name the drawn device so that schematic and extraction use the same
 model.
+
+Averaged transcapacitances left 1 fF a side in the model
+--------------------------------------------------------
+The core's fixed capacitances were the measured admittance less the fitted
+transistor, each pair averaged into one capacitor. The fitted channel
+charge does not share BSIM's transcapacitances, so the residual was not
+reciprocal, and the averaging put about 0.5 fF too much across the drains
+(a reduction of the core's measured matrix with its source coils and tail,
+and the model_ac bench at tt). The model keeps the non-reciprocal part as
+a transcapacitance of each pair. The small-signal error fell to 0.11%, and
+the large-signal one stayed (doc/model_bias.rst).

@@ -79,12 +79,37 @@ two polarities and fits the drop with a flat-topped step (height
 c_buffer_swing, half width u_buffer, edge w_buffer). The model puts the
 matching charge across the tank. The fit is within 0.05 fF.
 
+The core's transcapacitances
+----------------------------
+
+With the buffer handled, the small-signal error was still a constant
+1.2 fF a side, model high. Taking blocks out of both netlists at band 3,
+tt, in scratch decks that are not part of the project, placed it. The
+buffer moves the resonance by 99.1 MHz in the model and 98.3 MHz in the
+transistors. Without the bank the resonance reads 6453.3 MHz in the model
+and 6465.6 MHz in the transistors, so the error stays where it was. With
+the tank coil, bank and buffer all removed, the rest across the drains
+(core, source coils, tail and top-level wires) reads 94.17 fF in the model
+against 93.49 fF in the transistors at 4.87 GHz.
+
+The characterisation takes the core's fixed capacitances from its measured
+admittance matrix less the fitted transistor's own part. That residual is
+not reciprocal, because the fitted channel charge does not share BSIM's
+transcapacitances (drain to gate 17.4 fF against gate to drain 15.8 fF,
+source to drain 271.1 fF against drain to source 268.5 fF, at tt). Each
+pair was averaged into one capacitor. Reducing the measured matrix with
+the source coils and tail, once as measured and once with the averaged
+pairs, gives 90.21 and 90.68 fF across the drains, so the averaging alone
+accounts for 0.47 of the 0.68 fF. The model now keeps the non-reciprocal
+part as a transcapacitance of each pair (t_gd, t_gs, t_ds).
+
 Where the model stands
 ----------------------
 
-With the loads in shunt form, the buffer's swing and every block extracted
-(``signoff sim signoff/vco.toml model_ac --corner tt``; the model row from
-``signoff sim signoff/vco.toml model --corner tt`` and ``--corner ss_hot``):
+With the loads in shunt form, the buffer's swing, the transcapacitances and
+every block extracted (``signoff sim signoff/vco.toml model_ac --corner
+tt``, and the model row from ``signoff sim signoff/vco.toml model --corner
+ss_hot``):
 
 .. list-table::
    :header-rows: 1
@@ -92,60 +117,53 @@ With the loads in shunt form, the buffer's swing and every block extracted
    * - Band
      - tt resonance, model / transistors
      - tt, small signal
-     - tt, model row
-     - ss_hot, model row
+     - tt, large signal
+     - ss_hot, large signal
    * - 0
-     - 5726.9 / 5737.5 MHz
-     - -0.186%
-     - -0.314%
-     - -0.328%
+     - 5731.4 / 5737.5 MHz
+     - -0.107%
+     - -0.319%
+     - -0.326%
    * - 1
-     - 5653.0 / 5662.5 MHz
-     - -0.168%
-     - -0.293%
-     - -0.304%
-   * - 2
-     - 5575.3 / 5584.9 MHz
-     - -0.172%
-     - -0.288%
+     - 5657.5 / 5662.5 MHz
+     - -0.088%
      - -0.298%
+     - -0.302%
+   * - 2
+     - 5579.8 / 5584.9 MHz
+     - -0.092%
+     - -0.290%
+     - -0.295%
    * - 3
-     - 5506.9 / 5515.6 MHz
-     - -0.158%
-     - -0.265%
-     - -0.274%
-   * - 4
-     - 5432.7 / 5441.7 MHz
-     - -0.165%
-     - -0.263%
+     - 5511.3 / 5515.6 MHz
+     - -0.078%
      - -0.267%
+     - -0.271%
+   * - 4
+     - 5437.0 / 5441.7 MHz
+     - -0.086%
+     - -0.264%
+     - -0.263%
    * - 5
-     - 5368.2 / 5376.4 MHz
-     - -0.153%
-     - -0.243%
-     - -0.243%
+     - 5372.4 / 5376.4 MHz
+     - -0.074%
+     - -0.246%
+     - -0.238%
    * - 6
-     - 5301.3 / 5309.2 MHz
-     - -0.149%
-     - -0.229%
-     - -0.228%
+     - 5305.5 / 5309.2 MHz
+     - -0.069%
+     - -0.233%
+     - -0.223%
    * - 7
-     - 5241.1 / 5248.5 MHz
-     - -0.140%
-     - -0.211%
-     - -0.206%
+     - 5245.3 / 5248.5 MHz
+     - -0.061%
+     - -0.213%
+     - -0.201%
 
-The model now reads low, by 0.21 to 0.33% in the row, against 0.66 to
-0.96% high before. About half of it is linear, a constant 1.2 fF a side.
-Taking blocks out of both netlists at band 3, tt, in scratch decks that are
-not part of the project, places it. The buffer moves the resonance by
-99.1 MHz in the model and 98.3 MHz in the transistors. Without the bank
-the resonance reads 6453.3 MHz in the model and 6465.6 MHz in the
-transistors, so the error stays where it was. With the tank coil, bank and buffer
-all removed, the rest across the drains (core, source coils, tail and top
-level wires) reads 94.17 fF in the model against 93.49 fF in the
-transistors at 4.87 GHz. So the linear excess is in the core's own
-characterisation, which should be exact at the operating point by
-construction. It has not been found. The other half grows with the swing
-and falls from band 0 to band 7. The attempts are in
-doc/attempts/model_accuracy.rst.
+The small-signal error fell from 0.14 to 0.19% to 0.06 to 0.11%, but the
+large-signal one did not move, so what is left is large-signal and lies in
+the core. The model's transistor carries a fitted channel charge (1.36 fF
+rms over the fit's grid) that the swing drives through cut-off and triode
+every cycle, and it reads 0.2 to 0.33% low over the bands. The attempts are
+in doc/attempts/model_accuracy.rst, and the 0.3% aim stands in
+signoff/pending.

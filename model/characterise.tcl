@@ -471,6 +471,23 @@ proc ::model::core_elements {matrix levels} {
         return [expr {([{*}$pair $a $b] + [{*}$pair $c $d]) / 2}]
     }} $pair]
 
+    # The fitted channel charge does not share BSIM's transcapacitances, so
+    # the residual of a transistor pair is not reciprocal. Its reciprocal
+    # part is a capacitor and the rest a transcapacitance; dropping the rest
+    # left about 1 fF a side too much across the drains.
+    set skew [list apply {{residual omega a b c d} {
+        set total 0.0
+        foreach {x y} [list $a $b $c $d] {
+            set xy [lindex [dict get $residual $x $y] 1]
+            set yx [lindex [dict get $residual $y $x] 1]
+            set total [expr {$total + ($xy - $yx) / (2 * $omega)}]
+        }
+        return [expr {$total / 2}]
+    }} $residual $omega]
+    set_value t_gd [{*}$skew gp dp gn dn]
+    set_value t_gs [{*}$skew gp sp gn sn]
+    set_value t_ds [{*}$skew dp sp dn sn]
+
     set_value c_ds [{*}$mean dp sp dn sn]
     set_value c_gd [{*}$mean gp dp gn dn]
     set_value c_gs [{*}$mean gp sp gn sn]

@@ -64,6 +64,9 @@ module vco_tank(outp, outn, vtune, vdd, gnd);
     parameter real c_ds = 270e-15;
     parameter real c_gd = 10e-15;
     parameter real c_gs = 10e-15;
+    parameter real t_gd = 0;
+    parameter real t_gs = 0;
+    parameter real t_ds = 0;
     parameter real c_c = 312e-15;
     parameter real c_dd = 8e-15;
     parameter real c_ss = 3e-15;
@@ -289,6 +292,13 @@ module vco_tank(outp, outn, vtune, vdd, gnd);
         I(srcn, gnd) <+ ddt(c_source * V(srcn, gnd));
         I(gp, gnd) <+ ddt(c_gate * V(gp, gnd)) + (V(gp, gnd) - v_bias) / r_gate;
         I(gn, gnd) <+ ddt(c_gate * V(gn, gnd)) + (V(gn, gnd) - v_bias) / r_gate;
+        // transcapacitances of the pair beyond the fitted channel charge
+        I(gp, gnd) <+ ddt(t_gd * V(outp, gnd) + t_gs * V(srcp, gnd));
+        I(outp, gnd) <+ ddt(t_ds * V(srcp, gnd) - t_gd * V(gp, gnd));
+        I(srcp, gnd) <+ ddt(-t_gs * V(gp, gnd) - t_ds * V(outp, gnd));
+        I(gn, gnd) <+ ddt(t_gd * V(outn, gnd) + t_gs * V(srcn, gnd));
+        I(outn, gnd) <+ ddt(t_ds * V(srcn, gnd) - t_gd * V(gn, gnd));
+        I(srcn, gnd) <+ ddt(-t_gs * V(gn, gnd) - t_ds * V(outn, gnd));
         I(outp, outn) <+ ddt(c_dd * V(outp, outn));
         I(srcp, srcn) <+ ddt(c_ss * V(srcp, srcn));
         I(gp, gn) <+ ddt(c_gg * V(gp, gn));

@@ -30,11 +30,11 @@ has the tables.
      - 0.306% / 0.319% with the other blocks as schematics; 0.314% / 0.328%
        with every block extracted
    * - 3
-     - Not yet made. Block removal places the remaining linear 1.2 fF a side
-       in the core's own characterisation (core, source coils, tail and wires
-       read 0.68 fF more across the drains in the model at 4.87 GHz), which
-       should be exact at the operating point. The lever is that
-       characterisation, and its cause has not been found
-     -
+     - The core's transcapacitances. Block removal placed the remaining
+       linear 1.2 fF a side in the core's own characterisation, and the
+       averaging of its non-reciprocal residual into capacitors accounted
+       for most of it. The small-signal error fell from 0.19 to 0.11%, but
+       the row did not move, so the rest is large-signal in the core
+     - 0.319% / 0.326%
 
 The row stays met at 1%, and the 0.3% aim stands in signoff/pending.
