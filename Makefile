@@ -92,9 +92,14 @@ layout-png: layout
 .PHONY: crossings crossing-runs
 CROSSING_CORNERS := ss_cold ff_hot_low ss_rc_low ff_rc_high
 CROSSING_RUNS := $(foreach corner,$(CROSSING_CORNERS),vco_core.vco_core_negres.$(corner) \
-	band_bank.band_bank_step.$(corner) vco.negres.$(corner) vco.power.$(corner) vco.lo.$(corner)) \
+	band_bank.band_bank_step.$(corner) current_dac.current_dac_step.$(corner) \
+	lo_buffer.lo_buffer_swing.$(corner) bias.bias_reference.$(corner) \
+	vco.negres.$(corner) vco.power.$(corner) vco.lo.$(corner)) \
 	vco.bias_ramp.ss_cold vco.bias_ramp.ff_hot_low
 CROSSING_SAMPLES ?= 0
+# the DAC's step error is nil without mismatch, so its row asks for samples
+CROSSING_SAMPLES_current_dac := 10
+crossing_samples = $(or $(CROSSING_SAMPLES_$(call crossing_part,1)),$(CROSSING_SAMPLES))
 CROSSING_CORES ?= 1
 crossing_part = $(word $(1),$(subst ., ,$*))
 
@@ -110,10 +115,10 @@ crossing-runs: $(CROSSING_RUNS:%=build/crossings/%/status)
 # other run goes on and the report can list it.
 build/crossings/%/status:
 	mkdir -p $(@D)
-	echo $(CROSSING_SAMPLES) > $(@D)/samples
+	echo $(crossing_samples) > $(@D)/samples
 	/usr/bin/time -f '%e %U %S' -o $(@D)/time \
 	  signoff sim crossings/$(call crossing_part,1).toml $(call crossing_part,2) \
-	  --corner $(call crossing_part,3) --samples $(CROSSING_SAMPLES) -j $(CROSSING_CORES) \
+	  --corner $(call crossing_part,3) --samples $(crossing_samples) -j $(CROSSING_CORES) \
 	  --out $(@D)/sim > $(@D)/sim.log 2>&1; echo $$? > $@
 
 # Datasheet plots at tt from the data benches on the whole circuit, outside CI

@@ -260,8 +260,9 @@ each other: slow transistors at -40 C and 1.14 V, fast transistors at
 125 C on the same low supply, and the passives at the opposite end to the
 transistors at 1.2 V and 27 C. The first is the specification's own ss_cold
 corner. ``make crossings`` runs each block's shortest bench once at each
-crossing, outside CI. The configurations are crossings/vco.toml,
-crossings/vco_core.toml and crossings/band_bank.toml. Each includes the
+crossing, outside CI. The configurations are crossings/vco.toml and one
+for each drawn block (vco_core, band_bank, current_dac, lo_buffer and bias,
+each under crossings/ with the block's name). Each includes the
 block's own configuration from signoff/ and adds the crossings as corners,
 so the benches and rows are the same ones that sign off the design. The
 tables below are written by crossings/report.tcl from the run folders under
@@ -274,10 +275,15 @@ append text {The blocks and their benches are:
 
 - vco_core: vco_core_negres, the core alone as extracted from its layout.
 - band_bank: band_bank_step, the bank alone as extracted from its layout.
-- the whole macro with core, current DAC and bias in place: negres.
-- current_dac: power, which trims the band at current code 8 first.
-- lo_buffer: lo, which trims band and current first.
-- bias: bias_ramp, the bias block with the core, DAC and buffer it feeds,
+- current_dac: current_dac_step, the DAC alone as extracted from its
+  layout, on its row's 10 fixed-seed mismatch samples (the step error is
+  nil without mismatch).
+- lo_buffer: lo_buffer_swing, the buffer alone as extracted from its layout.
+- bias: bias_reference, the bias block alone as extracted from its layout.
+- the whole macro: negres.
+- the whole macro: power, which trims the band at current code 8 first.
+- the whole macro: lo, which trims band and current first.
+- the whole macro: bias_ramp, the bias block with the core, DAC and buffer it feeds,
   its supply ramped from 0 V in 10 us, at ss_cold and ff_hot_low only.
   The coils are replaced by their series loss, so the core does not
   oscillate during the run. A t99 figure is the time after which the output
@@ -287,10 +293,11 @@ append text {The blocks and their benches are:
 - the band bench under 8 fixed-seed mismatch samples at ss_cold, after the
   nominal run.
 
-The drawn blocks (vco_core and band_bank) are simulated from their
-extracted layout (capacitance only) wherever the Extracted column of the
-run table names them, and every other block from its schematic. The whole
-circuit takes the same netlists as signoff/vco.toml. Note that a
+Every block is drawn, and a run simulates a block from its extracted
+layout (capacitance only) wherever the Extracted column of the run table
+names it. The whole circuit takes the same netlists as signoff/vco.toml,
+with the lumped coils from their models, which are no block of the drawn
+macro. Note that a
 varactor section's mismatch is that of a single finger, about 5.5 times too
 large, because the section's 30 fingers share one draw. In the figure
 tables, a sample's column follows its corner's nominal column.

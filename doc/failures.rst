@@ -305,3 +305,15 @@ reciprocal, and the averaging put about 0.5 fF too much across the drains
 and the model_ac bench at tt). The model keeps the non-reciprocal part as
 a transcapacitance of each pair. The small-signal error fell to 0.11%, and
 the large-signal one stayed (doc/model_bias.rst).
+
+The buffer alone missed its swing at the fast and hot crossing
+---------------------------------------------------------------
+With 1.4 um loads (303 ohm at tt by the kit's model, not the 343 ohm that
+the schematic's comment claimed) the buffer alone gave 0.323 V at the
+divider gates at ff_hot_low (fast transistors, 125 C, 1.14 V, low
+resistors), against the 0.33 V of its row (make crossings). Its own three
+corners gave 0.350 V or more, so only the crossing showed it. The loads
+were lengthened to 1.55 um (320 ohm), which gives 0.338 V there and
+0.367 V at ff_cold; the resistor's end resistance is most of its value, so
+10% more length gives only 6% more load. The layout's top tap row moved up
+0.075 um with the longer heads.

@@ -24,7 +24,7 @@ set load_y 8.0
 # vss frame
 set ring_x 10.62
 set bottom_ring -16.655
-set top_ring [expr {$load_y + 3.345}]
+set top_ring [expr {$load_y + 3.42}]
 
 # Geometry of the pair is written for the right half (x > 0) and drawn with
 # x scaled by side, so the left half is its exact mirror.
@@ -112,8 +112,8 @@ paint_rect metal1 -[expr {$ring_x + 0.17}] -1.93 [expr {$ring_x + 0.17}] -1.64
 ties -4.0 -1.785 4.0 -1.785
 
 # loads: R1 (lon) left, R2 (lop) right, vdd across the top heads
-place sky130_fd_pr__res_high_po_2p85 R1 -$load_x $load_y 0 0 w 2.85 l 1.4
-place sky130_fd_pr__res_high_po_2p85 R2 $load_x $load_y 0 0 w 2.85 l 1.4
+place sky130_fd_pr__res_high_po_2p85 R1 -$load_x $load_y 0 0 w 2.85 l 1.55
+place sky130_fd_pr__res_high_po_2p85 R2 $load_x $load_y 0 0 w 2.85 l 1.55
 paint_rect metal1 -3.395 [expr {$load_y + 0.675}] 3.395 [expr {$load_y + 2.72}]
 foreach x [list -$load_x $load_x] net {lon lop} {
     set y [dict get $bus $net]
