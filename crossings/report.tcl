@@ -162,8 +162,12 @@ foreach run_name $run_names {
     if {$status ne "" && $status != 0 && ![llength $problems] && ![regexp -line {^row .*, missed} $log]} {
         lappend problems "signoff sim exited with status $status and no missed row"
     }
-    # nominal run, then each sample
-    set wheres [list [list $corner nominal]]
+    # nominal run, then each sample; a bench whose rows all ask for samples
+    # (the DAC's step error) runs the samples alone
+    set wheres {}
+    if {!$samples || [file isdirectory [file join $folder sim spec $bench $corner]]} {
+        lappend wheres [list $corner nominal]
+    }
     for {set sample 1} {$sample <= $samples} {incr sample} {
         lappend wheres [list ${corner}_sample_$sample $sample]
     }
@@ -300,7 +304,8 @@ with the lumped coils from their models, which are no block of the drawn
 macro. Note that a
 varactor section's mismatch is that of a single finger, about 5.5 times too
 large, because the section's 30 fingers share one draw. In the figure
-tables, a sample's column follows its corner's nominal column.
+tables, a sample's column follows its corner's nominal column, and a run of
+samples alone (the DAC's) gives the range over its samples.
 
 A figure is judged against every row that names it, whether that row comes
 from the specification's limits or from the block's own configuration.
@@ -333,9 +338,12 @@ set run_rows {}
 foreach run $runs {
     lassign [rst::times [dict get $run seconds]] wall cpu cpu_seconds
     set cpu_total [expr {$cpu_total + $cpu_seconds}]
-    set samples [expr {[llength [dict get $run results]] - 1}]
+    set results [dict get $run results]
+    set nominal [expr {[lindex $results 0 0] eq "nominal"}]
+    set samples [expr {[llength $results] - $nominal}]
+    set sampled [expr {$nominal ? ($samples ? "nominal and $samples" : "nominal") : "$samples, no nominal"}]
     lappend run_rows [list [dict get $run config] [dict get $run bench] [dict get $run corner] \
-        [expr {$samples ? "nominal and $samples" : "nominal"}] [dict get $run extracted] $wall $cpu \
+        $sampled [dict get $run extracted] $wall $cpu \
         [expr {[dict get $run failed] ? "failed" : "finished"}]]
 }
 append text "The runs took [format %.0f [expr {$cpu_total / 60}]] CPU minutes in all.\n\n"
@@ -353,7 +361,32 @@ dict for {key bench_runs} $benches {
     set names {}
     set values [dict create]
     foreach run $bench_runs {
-        foreach result [dict get $run results] {
+        set results [dict get $run results]
+        # a run of samples alone gets one column, the range over its samples
+        if {[llength $results] && [lindex $results 0 0] ne "nominal"} {
+            set column "[dict get $run corner], [llength $results] samples"
+            lappend columns $column
+            set spread [dict create]
+            foreach result $results {
+                foreach {name value} [lindex $result 1] {
+                    if {$name ni $names} {
+                        lappend names $name
+                    }
+                    dict lappend spread $name $value
+                }
+            }
+            dict for {name found} $spread {
+                set finite [lmap value $found {expr {[rst::finite $value] ? $value : [continue]}}]
+                if {[llength $finite] != [llength $found]} {
+                    dict set values $name,$column [list "not finite in a sample"]
+                    continue
+                }
+                set sorted [lsort -real $finite]
+                dict set values $name,$column [list "[rst::number [lindex $sorted 0]] to [rst::number [lindex $sorted end]]"]
+            }
+            continue
+        }
+        foreach result $results {
             lassign $result sample figures
             set column [dict get $run corner]
             if {$sample ne "nominal"} {

@@ -269,7 +269,7 @@ cover 4.87 GHz, so the hold has no result.}]
     lappend failures [list "temperature hold" [list "no band chosen at 27 C"]]
 } else {
     append text [rst::paragraph "The chip is trimmed at tt, 1.2 V and 27 C on the model. We use the
-simple band choice rather than the trim search of trim/trim.tcl, since
+simple band choice rather than the trim search of trim/search.tcl, since
 the model only knows current code 8. The band whose 4.87 GHz tune voltage
 is nearest 0.6 V is chosen, here band $trimmed. The chip then keeps band
 $trimmed and current code 8 while the temperature moves, and the table
@@ -352,8 +352,9 @@ coarser steps, so it is good to about 0.01 V."]
         set summary "At tt the difference lies between [format %+.2f [tcl::mathfunc::min {*}$differences]]%
 and [format %+.2f [tcl::mathfunc::max {*}$differences]]% over the tune range."
         if {$shift ne ""} {
+            set side [expr {$shift < 0 ? "below" : "above"}]
             append summary " In band $trimmed this puts the model's tune voltage at 4.87 GHz
-[format %.2f $shift] V from the transistors', and the tune voltages of the
+[format %.2f [expr {abs($shift)}]] V $side the transistors', and the tune voltages of the
 other runs should be read with an offset of that order."
         }
         append text [rst::paragraph $summary]

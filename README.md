@@ -44,11 +44,12 @@ plots. doc/records.rst holds the long records on the Verilog-A model, and
 doc/loss.rst the tank's loss and noise split by block.
 
 Figures from `signoff run` of CI (.ci/run on a clean clone). In the whole
-circuit (signoff/vco.toml) the core and the band bank are their layouts,
-extracted with capacitance only, and every other block is its schematic;
-signoff's own tables call that mix "schematic", because not every block is
-drawn. Each trimmed bench runs the trim search itself at its own corner and
-sample.
+circuit (signoff/vco.toml) all five blocks (vco_core, band_bank,
+current_dac, lo_buffer and bias) are their layouts, extracted with
+capacitance only, so signoff judges every row on the extracted layout. The
+tank and source coils are lumped models outside the drawn macro, as the kit
+has no inductor. Each trimmed bench runs the trim search itself at its own
+corner and sample. The Source column says what each figure comes from.
 
 | Row | Limit | Worst | Where | Range over corners | Status |
 |---|---|---|---|---|---|
@@ -92,16 +93,16 @@ doc/vco_core_layout.png and doc/band_bank_layout.png.
 
 ## Blocks
 
-| Block | File | Ports |
-|---|---|---|
-| vco | cells/vco.spice | vdd vss iref vtune band0 band1 band2 cur0 cur1 cur2 cur3 lop lon |
-| vco_core | cells/vco_core.spice | outp outn srcp srcn vtune vbias vvar0 vvar1 vvar2 vss |
-| band_bank | cells/band_bank.spice | outp outn band0 band1 band2 vdd vss |
-| current_dac | cells/current_dac.spice | tail vbn cur0 cur1 cur2 cur3 vdd vss |
-| lo_buffer | cells/lo_buffer.spice | inp inn lop lon vbuf vdd vss |
-| bias | cells/bias.spice | iref vbias vbn vbuf vvar0 vvar1 vvar2 vdd vss |
-| tank_coil | cells/tank_coil.spice | outp outn vdd |
-| source_coil | cells/source_coil.spice | a b |
+| Block | File | Ports | Drawn | Own configuration |
+|---|---|---|---|---|
+| vco | cells/vco.spice | vdd vss iref vtune band0 band1 band2 cur0 cur1 cur2 cur3 lop lon | no (top level); the drawn blocks join in its netlist until the top-level assembly | signoff/vco.toml |
+| vco_core | cells/vco_core.spice | outp outn srcp srcn vtune vbias vvar0 vvar1 vvar2 vss | layout/vco_core.tcl | signoff/vco_core.toml |
+| band_bank | cells/band_bank.spice | outp outn band0 band1 band2 vdd vss | layout/band_bank.tcl | signoff/band_bank.toml |
+| current_dac | cells/current_dac.spice | tail vbn cur0 cur1 cur2 cur3 vdd vss | layout/current_dac.tcl | signoff/current_dac.toml |
+| lo_buffer | cells/lo_buffer.spice | inp inn lop lon vbuf vdd vss | layout/lo_buffer.tcl | signoff/lo_buffer.toml |
+| bias | cells/bias.spice | iref vbias vbn vbuf vvar0 vvar1 vvar2 vdd vss | layout/bias.tcl | signoff/bias.toml |
+| tank_coil | cells/tank_coil.spice | outp outn vdd | lumped model, no kit inductor | |
+| source_coil | cells/source_coil.spice | a b | lumped model, no kit inductor | |
 
 Band code up adds capacitance and lowers the frequency. Tune voltage up
 lowers the frequency too, because the varactor gates sit on vtune and their
@@ -120,9 +121,9 @@ Then:
     make test     # unit tests, layouts, extraction, then signoff run on every configuration in signoff/
     make run      # the LO bench at typical: LO swing and lock voltage
 
-`make layout` builds the drawn blocks in build/layout from their Magic
-scripts, `make extracted` extracts them for the whole circuit, and
-`make layout-png` draws doc/vco_core_layout.png and doc/band_bank_layout.png.
+`make layout` builds the five drawn blocks in build/layout from their Magic
+scripts (layout/BLOCK.tcl), `make extracted` extracts them for the whole
+circuit, and `make layout-png` draws doc/BLOCK_layout.png for each.
 `make model` compiles the Verilog-A model (model/vco_tank.va) with OpenVAF.
 `make accuracy` runs the step and length check of the frequency points
 (doc/accuracy.rst), `make model-ac` the model's small-signal comparison
