@@ -11,7 +11,7 @@ peak-to-peak over the same ten periods; with about 29 samples a period it
 reads at most 0.6% low.
 
 The point is 50 ns long because of the frequency, not the amplitude. The
-amplitude settles to 1% within 2 to 14 ns of the kick, but the oscillation's
+amplitude settles to 1% within 2 to 10 ns of the kick (table below), but the oscillation's
 rectified charge lifts the varactor wells (vx) and their ladder taps by
 about 0.1 V, and they return over about 40 ns. At ss_cold, band 4, code 8,
 the frequency in ten-period windows starting at 10, 18, 26, 34 and 42 ns
@@ -27,7 +27,7 @@ accuracy --corner C`) runs band 4 at 0.6 V and current codes 0 and 8 three
 ways: as the benches do, at half the step, and at twice the length. It also
 reports when the amplitude stays within 1% of its final value, in 2 ns
 windows. The figures below are from one run at each corner, on the whole
-circuit with the core and bank extracted from their layouts.
+circuit with every block extracted from its layout.
 
 .. list-table::
    :header-rows: 1
@@ -40,69 +40,70 @@ circuit with the core and bank extracted from their layouts.
      - Step shift
      - Length shift
    * - tt, 0
-     - 8 ns
-     - 4806.4 MHz
-     - 4806.9 MHz
-     - 4805 MHz
+     - 6 ns
+     - 4780.9 MHz
+     - 4781.4 MHz
+     - 4779.4 MHz
      - 0.010%
-     - 0.029%
+     - 0.032%
    * - tt, 8
      - 2 ns
-     - 4796.6 MHz
-     - 4796.3 MHz
-     - 4795.2 MHz
-     - 0.007%
-     - 0.030%
+     - 4772.8 MHz
+     - 4772.7 MHz
+     - 4771.4 MHz
+     - 0.003%
+     - 0.029%
    * - ss_hot, 0
      - 10 ns
-     - 4681.3 MHz
-     - 4681.6 MHz
-     - 4679.7 MHz
+     - 4657.8 MHz
+     - 4658.1 MHz
+     - 4656.2 MHz
      - 0.007%
      - 0.034%
    * - ss_hot, 8
-     - 6 ns
-     - 4713.8 MHz
-     - 4713.9 MHz
-     - 4711.8 MHz
-     - 0.003%
+     - 8 ns
+     - 4691.3 MHz
+     - 4691.4 MHz
+     - 4689.3 MHz
+     - 0.002%
      - 0.041%
    * - ss_cold, 0
-     - 12 ns
-     - 4715.2 MHz
-     - 4715.6 MHz
-     - 4713.1 MHz
-     - 0.008%
+     - 8 ns
+     - 4691.1 MHz
+     - 4691.5 MHz
+     - 4689.0 MHz
+     - 0.009%
      - 0.044%
    * - ss_cold, 8
      - 4 ns
-     - 4752.2 MHz
-     - 4752.2 MHz
-     - 4749.6 MHz
-     - 0.000%
-     - 0.056%
+     - 4729.8 MHz
+     - 4729.8 MHz
+     - 4727.1 MHz
+     - 0.001%
+     - 0.057%
    * - ff_cold, 0
-     - 6 ns
-     - 4939.5 MHz
-     - 4939.8 MHz
-     - 4938.9 MHz
-     - 0.006%
-     - 0.012%
+     - 4 ns
+     - 4912.4 MHz
+     - 4912.7 MHz
+     - 4911.7 MHz
+     - 0.007%
+     - 0.013%
    * - ff_cold, 8
      - 2 ns
-     - 4843.6 MHz
-     - 4842.4 MHz
-     - 4842.8 MHz
-     - 0.024%
-     - 0.017%
+     - 4818.7 MHz
+     - 4817.5 MHz
+     - 4818.0 MHz
+     - 0.025%
+     - 0.015%
 
-The figures above are from one run at each corner with the low-loss bank,
-the 2.25 nH coil, Cc of 0.46 pF and 5 kohm section feeds (accuracy bench,
-design runs made before the final CI run). The amplitude settles slowest
-at ss_cold and code 0. Halving the step moves a frequency by at most
-0.024% (ff_cold, code 8) and doubling the length by at most 0.056%
-(ss_cold, code 8), so the 50 ns points now read up to 2.7 MHz high against
-fully settled ones. The earlier design held both under 0.02% (0.013% and
+The figures above are from one run at each corner with every block
+extracted from its layout (``signoff sim signoff/vco.toml accuracy --corner
+C``, design runs on the design of the final CI run). The amplitude settles
+slowest at ss_hot and code 0. Halving the step moves a frequency by at most
+0.025% (ff_cold, code 8) and doubling the length by at most 0.057%
+(ss_cold, code 8), so the 50 ns points read up to 2.7 MHz high against
+fully settled ones, the same as with only the core and bank drawn (0.024%
+and 0.056%). The design before the low-loss bank held both under 0.02% (0.013% and
 0.014%). Part of the change is the section feeds: with 3 kohm feeds the
 same check read 0.030% and 0.024% at ss_cold and ff_cold, and with
 10 kohm feeds 0.157%, because the sections' DC returns with the feed's

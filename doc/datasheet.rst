@@ -91,14 +91,16 @@ ff_cold  ff       1.26 V  -40 C        low
 Operation
 ---------
 
-In the curves run of `make plots` (tt, 1.2 V, 27 C, current code 8) the
-eight bands step down by 52.1 MHz each on average at 0.6 V tune, from
-5017.8 MHz for band 0 to 4653.3 MHz for band 7. Each band tunes over 215
-(band 7) to 249 MHz (band 0) between 0.2 and 1.0 V, and bands 1 to 4 all
-reach 4.87 GHz. At the trimmed current code the bands sit higher, by about
-20 MHz at tt and up to 140 MHz at ff_cold, where the swing is largest, so
-the trim picks band 1 at ss_hot and band 6 at ff_cold. The trim picks the band whose 4.87 GHz point lies nearest
-0.6 V, which leaves the loop tune range on both sides of lock.
+In the curves run of `make plots` (tt, 1.2 V, 27 C, current code 8, every
+block extracted) the eight bands step down by 51.4 MHz each on average at
+0.6 V tune, from 4989.4 MHz for band 0 to 4629.8 MHz for band 7. Each band
+tunes over 215 (band 7) to 250 MHz (band 0) between 0.2 and 1.0 V, and
+bands 1 to 4 all reach 4.87 GHz. At the trimmed current code the bands sit
+higher, by about 20 to 25 MHz at tt, and by more at ff_cold, where the
+swing is largest, so the trim picks band 1 at ss_hot and ss_cold, band 3
+at tt and band 5 at ff_cold (CI vco). The trim picks the band whose
+4.87 GHz point lies nearest 0.6 V, which leaves the loop tune range on
+both sides of lock.
 
 The current code sets the swing. The trim takes the lowest code whose tank
 swing reaches 0.6 V at both ends of the trimmed band's 4.84 to 4.90 GHz
@@ -222,25 +224,28 @@ frequency from a table of ``band -> {{vtune frequency} ...}``.
 window_low, window_high, centre, swing and so on).
 
 A search takes 11 to 18 points on the mock chips of the unit tests
-(tests/trim.test, `make unit`). On the whole circuit it took 12 to 19
-points in the band benches at the four corners, and 14 points in both the
-lo_wave and the startup_wave run of `make plots` at tt.
+(tests/trim.test, `make unit`). On the whole circuit it took 15 to 19
+points in the band benches at the four corners (CI vco), 16 points in the
+lo_wave run and 13 in the startup_wave run of `make plots` at tt.
 
-As an example, these are the steps of the lo_wave run (tt, 1.2 V, extracted
-core and bank). At code 8 band 3 locks at 0.543 V. Code 0 already gives
-0.887 V of swing, and at code 0 band 3 has moved up by 19.7 MHz, which
-leaves its lock at 0.610 V, still nearer 0.6 V than band 4 (0.404 V), so
-band 3 holds:
+As an example, these are the steps of the lo_wave run (tt, 1.2 V, every
+block extracted). At code 8 band 2 locks at 0.629 V, nearer 0.6 V than
+band 3 (0.459 V). Code 0 already gives 0.911 V of swing. At code 0 band 2
+has moved up by 24.2 MHz, which puts its lock at 0.712 V and band 3's at
+0.498 V, so band 3 replaces band 2, and the current is tried again on
+band 3:
 
 .. code-block:: text
 
-   band at current 8: predicted bands 3 4, bracketing bands 2 3 over 0.2 to 1.0 V, band 3 locks at 0.543 V (band 2 at 0.721 V), window 0.646 to 0.445 V, 7 points
-   current on band 3: codes 1 at 0.481 to 0.284 V pass, 0 at 0.747 to 0.538 V pass, code 0 (0.887 V), 4 points
-   band at current 0: band 3 moved +19.7 MHz, band 3 locks at 0.610 V (band 4 at 0.404 V), band 3 holds, 1 point
-   window of band 3: 0.721 to 0.504 V, code 0 retaken at 0.721 to 0.504 V, code 0 kept (0.882 V), 2 points
+   band at current 8: predicted bands 3 4, bracketing bands 2 3 over 0.2 to 1.0 V, band 2 locks at 0.629 V (band 3 at 0.459 V), window 0.735 to 0.531 V, 7 points
+   current on band 2: codes 1 at 0.566 to 0.376 V pass, 0 at 0.841 to 0.627 V pass, code 0 (0.911 V), 4 points
+   band at current 0: band 2 moved +24.2 MHz, band 3 locks at 0.498 V (band 2 at 0.712 V), band 3 replaces band 2, 3 points
+   current on band 3: codes 0 at 0.606 to 0.392 V pass, code 0 (0.853 V), 2 points
+   window of band 3: 0.606 to 0.392 V, code 0 kept (0.853 V), 0 points
 
 The chip is programmed with band 3 and current code 0, and the loop locks
-between 0.504 V (4.90 GHz) and 0.721 V (4.84 GHz).
+between 0.392 V (4.90 GHz) and 0.606 V (4.84 GHz), at 0.504 V for
+4.87 GHz (lo_lock in CI vco at tt).
 
 Results
 -------
@@ -255,26 +260,35 @@ The figures come from these runs:
      - Netlist
    * - CI vco
      - ``signoff run signoff/vco.toml`` in CI, at every corner
-     - Whole circuit. The core and the band bank are their layouts, extracted
-       with capacitance only, and every other block is its schematic.
-   * - CI vco_core
-     - ``signoff run signoff/vco_core.toml`` in CI
-     - The core alone, extracted
-   * - CI band_bank
-     - ``signoff run signoff/band_bank.toml`` in CI
-     - The band bank alone, extracted
+     - Whole circuit. All five blocks are their layouts, extracted with
+       capacitance only; the tank and source coils are lumped models
+       outside the drawn macro.
+   * - CI vco_core, CI band_bank, CI current_dac, CI lo_buffer, CI bias
+     - ``signoff run signoff/BLOCK.toml`` in CI, at tt, ss_hot and ff_cold
+       (the buffer also at ff_hot_low: fast transistors, 125 C, 1.14 V,
+       resistors and capacitors low)
+     - The block alone, extracted, with its drive and load in the bench
    * - make plots
      - ``signoff sim`` of the curves, startup_wave and lo_wave benches at tt
      - Whole circuit, as in CI vco
+   * - make model-ac
+     - the model_ac bench at tt (doc/model_bias.rst)
+     - Whole circuit as in CI vco, and the model
    * - make records
      - the records bench on the Verilog-A model at every corner and over
        temperature (doc/records.rst)
      - The model, its parameters from block simulations
+   * - make crossings
+     - each block's shortest bench at the crossings of the ranges
+       (doc/crossings.rst)
+     - Each block alone, extracted, and the whole circuit as in CI vco
 
 Every trimmed figure comes from a trim search run by the bench itself at its
 own corner and sample. Frequencies come from kicked-tank transients of 50 ns
 at a fixed 7 ps step, corrected for the trapezoidal rule's warp, as
-described in "Frequency accuracy of the kicked-tank points".
+described in "Frequency accuracy of the kicked-tank points"
+(doc/accuracy.rst). Every row below was judged on extracted layout; the
+Source column says which.
 
 .. list-table::
    :header-rows: 1
@@ -289,116 +303,116 @@ described in "Frequency accuracy of the kicked-tank points".
      - Source
    * - band_low, chosen band's lowest frequency over 0.2 to 1.0 V
      - 4840 MHz max
-     - 4799.6 MHz
+     - 4819.9 MHz
      - ff_cold
-     - 4751.7 to 4799.6 MHz
+     - 4757.8 to 4819.9 MHz
      - met
      - CI vco
-     - extracted core and bank
+     - extracted layout
    * - band_high, chosen band's highest frequency over 0.2 to 1.0 V
      - 4900 MHz min
-     - 4948.1 MHz
-     - ss_cold
-     - 4948.1 to 4981.3 MHz
+     - 4950.1 MHz
+     - ss_hot
+     - 4950.1 to 5001.1 MHz
      - met
      - CI vco
-     - extracted core and bank
+     - extracted layout
    * - startup, 90% of the settled swing after a supply step at 1.14 V
      - 100 ns max
-     - 53.0 ns
-     - ss_cold
-     - 37.6 to 53.0 ns
+     - 60.0 ns
+     - ss_hot
+     - 41.0 to 60.0 ns
      - met
      - CI vco
-     - extracted core and bank
+     - extracted layout
    * - swing, tank differential peak, trimmed code
      - 0.6 V min
-     - 0.748 V
+     - 0.736 V
      - ss_hot
      - ss_hot only
      - met
      - CI vco
-     - extracted core and bank
+     - extracted layout
    * - swing_mismatch, as swing with 8 fixed-seed mismatch samples
      - 0.6 V min
-     - 0.716 V
-     - ss_hot, sample 1
-     - 0.716 to 0.780 V
+     - 0.652 V
+     - ss_hot, sample 4
+     - 0.652 to 0.794 V
      - met
      - CI vco
-     - extracted core and bank
+     - extracted layout
    * - pushing, 1.14 to 1.26 V at fixed codes and 0.6 V tune
      - 200 MHz/V max
-     - 90.1 MHz/V
+     - 89.1 MHz/V
      - ss_cold
-     - 38.8 to 90.1 MHz/V
+     - 39.2 to 89.1 MHz/V
      - met
      - CI vco
-     - extracted core and bank
+     - extracted layout
    * - power, current code 8, whole macro from the supply
      - 7 mW max
-     - 6.21 mW
+     - 6.23 mW
      - tt
      - tt only
      - met
      - CI vco
-     - extracted core and bank
+     - extracted layout
    * - lo_swing, LO differential peak at the divider gates
      - 0.3 V min
-     - 0.448 V
+     - 0.439 V
      - ff_cold
-     - 0.448 to 0.511 V
+     - 0.439 to 0.487 V
      - met
      - CI vco
-     - extracted core and bank
+     - extracted layout
    * - lo_lock, tune voltage that puts the trimmed LO at 4.87 GHz
      - 0.4 to 0.8 V
-     - 0.592 V
+     - 0.504 V
      - tt
      - tt only
      - met
      - CI vco
-     - extracted core and bank
+     - extracted layout
    * - model, Verilog-A model frequency against the transistors, every band code at 0.6 V
      - 1% max
-     - 0.956%
-     - ss_hot
-     - 0.661 to 0.956%
-     - met
+     - 0.383%
+     - ss_cold
+     - 0.312 to 0.383%, model low
+     - met; the 0.3% aim is pending
      - CI vco
-     - model against extracted core and bank
+     - model against extracted layout
    * - phase_noise (stretch), at 1 MHz offset
      - -110 dBc/Hz max
-     - -108.6 dBc/Hz
+     - -108.5 dBc/Hz
      - ss_hot
-     - -111.3 to -108.6 dBc/Hz
+     - -111.5 to -108.5 dBc/Hz
      - missed at ss_hot, estimate
      - CI vco
-     - extracted core and bank
+     - extracted layout
    * - negres_margin_mid, start-up margin at code 8 and 0.6 V
      - 3 min
      - 3.10
      - ss_hot
-     - 3.10 to 4.90
+     - 3.10 to 4.91
      - met
      - CI vco
-     - extracted core and bank
+     - extracted layout
    * - negres_margin_low, start-up margin at code 0 and worst tune
      - 1.5 min
      - 2.37
      - ss_hot
-     - 2.37 to 3.40
+     - 2.37 to 3.41
      - met
      - CI vco
-     - extracted core and bank
+     - extracted layout
    * - startup_growth_ratio, envelope growth after a 1 mV kick over (gross - loss)/(2 C)
      - 0.67 to 1.5
-     - 0.965
+     - 0.948
      - ss_hot
-     - 0.965 to 0.987
+     - 0.948 to 1.005
      - met
      - CI vco
-     - extracted core and bank
+     - extracted layout
    * - gross_negres, core alone with the code-8 tail
      - 2.8 mS min
      - 3.28 mS
@@ -407,7 +421,7 @@ described in "Frequency accuracy of the kicked-tank points".
      - met
      - CI vco_core
      - extracted core
-   * - binary_share, band bank alone
+   * - binary_step, band bank alone
      - 0.95 to 1.15
      - 1.032
      - ss_hot
@@ -415,22 +429,97 @@ described in "Frequency accuracy of the kicked-tank points".
      - met
      - CI band_bank
      - extracted bank
+   * - step_error, current DAC alone, largest step error over codes 0 to 15 at a 0.3 V tail, 10 mismatch samples a corner
+     - 0.5 step max
+     - 0.071 step
+     - ff_cold, sample 1
+     - 0.020 to 0.071 step
+     - met
+     - CI current_dac
+     - extracted DAC
+   * - lo_buffer_swing, buffer alone, output at the divider gates for 0.6 V peak input at 4.87 GHz
+     - 0.33 V min
+     - 0.338 V
+     - ff_hot_low
+     - 0.338 to 0.411 V
+     - met
+     - CI lo_buffer
+     - extracted buffer
+   * - dac_reference, bias block alone, vbn leg from 20 uA
+     - 95 to 125 uA
+     - 112.6 uA
+     - ss_hot
+     - 111.4 to 112.6 uA
+     - met
+     - CI bias
+     - extracted bias block
 
-Note that the power figure includes the bias block, so it bounds the core
-plus buffer power from above. The start-up margins are the gross negative
-conductance across the drains over the total tank loss, from small-signal AC
-at 4.87 GHz with the tank coil taken out and every other load in place (the
-loss read with the tail current off). They and startup_growth_ratio are the
-project's own rows, not the specification's. In the same CI runs the band
-bank alone loses 0.114 mS at band 7 and ss_hot (Q 28.6) and 0.051 mS at tt,
-and the loaded Q across the drains is 6.71 at ss_hot, band 7, and 7.3 or
-more at the bands the trim picks (band 1 at ss_hot, 2 at ss_cold, 3 at tt
-and 6 at ff_cold). The loss of each block is in doc/loss.rst. The phase
-noise is a Leeson-type estimate: the noise current across the drains comes
-from .noise at the operating point, because ngspice has no periodic noise
-analysis. It is a stretch row and gates nothing. The mismatch samples
-overstate a varactor section's mismatch by about 5.5 times, because a
-section's 30 fingers are one instance with m and so share one draw.
+The first eleven rows are the specification's; the others are the
+project's own. Note that the power figure includes the bias block, so it
+bounds the core plus buffer power from above. The start-up margins are the
+gross negative conductance across the drains over the total tank loss,
+from small-signal AC at 4.87 GHz with the tank coil taken out and every
+other load in place (the loss read with the tail current off). In the same
+CI run the band bank alone loses 0.114 mS at band 7 and ss_hot (Q 28.6)
+and 0.051 mS at tt, and the loaded Q across the drains is 6.70 at ss_hot,
+band 7, and 7.31 or more at the bands the trim picks (band 1 at ss_hot and
+ss_cold, 3 at tt and 5 at ff_cold). The loss of each block is in
+doc/loss.rst. Start-up is mostly the bias and the tail settling after the
+supply step: the tail current reaches 90% of its final value 43.5 to
+52.8 ns after the step (startup bench, CI vco), while the envelope grows
+e-fold in about 0.2 to 0.3 ns. The phase noise is a Leeson-type estimate:
+the noise current across the drains comes from .noise at the operating
+point, because ngspice has no periodic noise analysis. It is a stretch row
+and gates nothing. The mismatch samples overstate a varactor section's
+mismatch by about 5.5 times, because a section's 30 fingers are one
+instance with m and so share one draw.
+
+The block rows hold each block to its job in the whole circuit. The DAC's
+step error stays under half a step so that every code adds current, as the
+trim's search for the lowest code that gives 0.6 V assumes. The buffer's
+0.33 V is 10% over lo_swing, for what its bench leaves ideal. The bias
+block's 95 to 125 uA keeps the code-8 tail inside the power row and leaves
+the current trim room for the core's spread.
+
+The model against the transistors
+---------------------------------
+
+The model reads low at every band and corner, by 0.20 to 0.38%, and worst
+at band 0. The model_ac bench compares the small-signal resonance across
+the drains, tail on, for the model and the whole circuit: at tt the two
+agree to 0.06 to 0.11% over the bands, against 0.21 to 0.32% for the
+large-signal frequencies of the model bench. What is left is therefore a
+large-signal effect, the core's fitted channel charge under the swing, and
+not a missing capacitance. doc/model_bias.rst gives the tables and how the
+model's earlier bias (0.66 to 0.96% high) was found and removed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Band
+     - tt resonance, model / transistors
+     - tt, small signal
+     - tt, large signal
+     - ss_cold, large signal
+   * - 0
+     - 5730.9 / 5737.1 MHz
+     - -0.107%
+     - -0.319%
+     - -0.383%
+   * - 3
+     - 5510.9 / 5515.2 MHz
+     - -0.079%
+     - -0.267%
+     - -0.315%
+   * - 7
+     - 5244.9 / 5248.1 MHz
+     - -0.061%
+     - -0.214%
+     - -0.242%
+
+The small-signal columns come from ``make model-ac`` and the large-signal
+ones from the model bench of CI vco, both on the design of the final CI
+run with every block extracted.
 
 Plots
 -----
@@ -438,55 +527,94 @@ Plots
 .. figure:: tuning_tt.png
 
    Frequency against tune voltage for every band at current code 8, tt,
-   1.2 V, 27 C, from the curves run of `make plots` (extracted core and
-   bank). The grey band is the 4.84 to 4.90 GHz window and the dashed line
-   4.87 GHz.
+   1.2 V, 27 C, from the curves run of `make plots` (every block
+   extracted). The grey band is the 4.84 to 4.90 GHz window and the dashed
+   line 4.87 GHz.
 
 .. figure:: startup_tt.png
 
-   Tank voltage after a supply step to 1.14 V at the trimmed codes (band 3,
+   Tank voltage after a supply step to 1.14 V at the trimmed codes (band 2,
    current code 0), tt, 27 C, with seeded noise across the tank sized from
    .noise. Each period's lowest and highest value is drawn, so the carrier
-   itself is not resolved. From the startup_wave run of `make plots`
-   (extracted core and bank): 90% of the settled swing of 0.885 V at
-   44.4 ns. The settled swing is that of the kicked-tank point at the same
-   codes, which starts from the settled operating point. Most of the time
-   is the bias and the tail settling after the supply step, since the
-   envelope itself grows e-fold in about 0.2 ns.
+   itself is not resolved. From the startup_wave run of `make plots` (every
+   block extracted): 90% of the settled swing of 0.895 V at 48.6 ns. The
+   settled swing is that of the kicked-tank point at the same codes, which
+   starts from the settled operating point. Most of the time is the bias
+   and the tail settling after the supply step, since the envelope itself
+   grows e-fold in about 0.2 ns.
 
 .. figure:: lo_tt.png
 
    Tank and LO at the trimmed codes (band 3, current code 0), 0.6 V tune,
    tt, 1.2 V, 27 C, over the last five periods of a 50 ns kicked-tank point.
-   From the lo_wave run of `make plots` (extracted core and bank): the LO
-   reads 0.482 V differential peak at the divider gates and the tank
-   0.897 V, at 4871.7 MHz.
+   From the lo_wave run of `make plots` (every block extracted): the LO
+   reads 0.461 V differential peak at the divider gates and the tank
+   0.887 V, at 4841.3 MHz.
+
+Layout
+------
+
+Each block is drawn by a short Magic Tcl script on the kit's device
+generators (layout/BLOCK.tcl), passes DRC and LVS in its own configuration
+(vco_core's DRC apart, a tool item below) and goes into the whole circuit
+from its capacitance-only extraction. The pictures come from
+`make layout-png`.
 
 .. figure:: vco_core_layout.png
 
-   Layout of vco_core, from `make layout-png`.
+   vco_core: two mirrored Colpitts halves about the axis, the pair in an
+   ABBA row, with the feedback and cross-coupling MIM capacitors and the
+   varactor sections.
 
 .. figure:: band_bank_layout.png
 
-   Layout of band_bank, from `make layout-png`.
+   band_bank: the outp half on the left and its mirror image (outn) on the
+   right, the MIM units of the three binary-weighted bits with their lvt
+   switches across the axis.
+
+.. figure:: current_dac_layout.png
+
+   current_dac: 21 mirror cells in a common-centroid array of three rows of
+   seven, point-symmetric about the centre cell so that every bit's
+   centroid is the array's centre, with dummies at the row ends and each
+   cell's switch above it.
+
+.. figure:: lo_buffer_layout.png
+
+   lo_buffer: the input pair interleaved (ABBA) about the axis, the two
+   load resistors side by side above it, symmetric about the axis, and the
+   tail mirror below.
+
+.. figure:: bias_layout.png
+
+   bias: the PMOS cascode mirror on top, the NMOS legs and start-up below,
+   each reference device beside its copies in the same orientation.
 
 Pending items
 -------------
 
 These items are still open:
 
+- The model row reads 0.383% at ss_cold (0.312 to 0.383% over the
+  corners, always at band 0 and with the model low) against the design aim
+  of 0.3%. Its limit of 1% is met. Three attempts are recorded in
+  doc/attempts/model_accuracy.rst.
 - The contacts and vias on each band bank unit's RF path add 10.06 ohm by
   the kit's contact figures, twice the aim of 5 ohm, because a 25 um
   switch holds only 42 licons a side. Counted in, the bank alone would lose
   0.128 mS at band 7 and ss_hot instead of 0.114 mS (doc/loss.rst). The
   signed-off figures come from capacitance-only extraction and leave them
   out.
-- The stretch row phase_noise misses -110 dBc/Hz at ss_hot (-108.6 dBc/Hz,
+- The stretch row phase_noise misses -110 dBc/Hz at ss_hot (-108.5 dBc/Hz,
   a Leeson-type estimate at the trimmed codes, CI vco) and meets it at the
   other corners. It gates nothing.
-- Halving a frequency point's step moves it by up to 0.024% and doubling
-  its length by up to 0.056%, against an aim of 0.02% (doc/accuracy.rst).
+- Halving a frequency point's step moves it by up to 0.025% and doubling
+  its length by up to 0.057%, against an aim of 0.02% (doc/accuracy.rst).
 - Magic's DRC rule licon.16 flags every finger of the kit's varactor in
   vco_core as an uncontacted tap. This is a tool item: the KLayout deck
   passes, and the project's own tap check (`make taps`) finds every tap
   contacted.
+
+The macro's top-level assembly is the next stage of the architecture; until
+it is drawn, the five drawn blocks join in the netlist of the whole
+circuit.

@@ -75,10 +75,15 @@ that covers it. "Not yet" names the stage that will cover it.
        same corner: the bias block, the coils, the current DAC, the extracted
        core without coils (admittance matrix, drain current grid and charge
        fit), the bank per code and the buffer with its load. Nothing comes
-       from the whole circuit.
-     - model row at every corner: 0.54 to 0.88% in the CI run, so the row
-       is met but the review's aim of 0.5% is not. The band-swap fault
-       (item DR6).
+       from the whole circuit. Stage 5 found the model's 0.66 to 0.96% high
+       reading to be linear (small-signal resonance against the whole
+       circuit) and removed it: the loads in shunt form, the buffer's
+       capacitance under the swing, and the core's transcapacitances
+       (doc/model_bias.rst).
+     - model row at every corner: 0.312 to 0.383% in the final CI run, model
+       low, so the row is met and so is the review's aim of 0.5%; the
+       design's 0.3% aim stands in signoff/pending after three recorded
+       attempts. The band-swap fault (item DR6).
    * - DR6
      - Planted faults aimed at rows they can't fail.
      - serious
@@ -86,9 +91,10 @@ that covers it. "Not yet" names the stage that will cover it.
        at the model row.
      - The trim fault is caught by the trim tests, the varactor fault by
        negres_margin_mid (item R3-6), the Cc fault by lvs of vco_core and the band
-       swap by the model row. At tt the swap read 3.65% on band 2, 3.59%,
-       2.25% and 2.22% on bands 3 to 5, and left bands 0, 1, 6 and 7 at
-       their clean error (model bench on a patched copy).
+       swap by the model row. At tt the swap read 1.90% on band 2, 1.88%,
+       2.42% and 2.35% on bands 3 to 5, and left bands 0, 1, 6 and 7 at
+       their clean error (the fault's model run on a patched copy, final CI
+       run); it is caught at every corner, at 2.02 to 2.92%.
    * - DR7
      - CPU time and frequency accuracy of the trim searches.
      - serious
@@ -110,13 +116,14 @@ that covers it. "Not yet" names the stage that will cover it.
        one unit is about 50 fF, about 180 MHz a step.
      - serious
      - Units of 3.1 um (21 fF a side when on, about 16 fF of step with the
-       switch's off capacitance). Steps are about 69 MHz at tt (code 8,
-       0.6 V, extracted core), so the chosen band needs up to about 65 MHz
-       on each side of its lock point. The band bench prints both sides of
-       0.6 V for the chosen band at every corner.
+       switch's off capacitance). With the low-loss bank and every block
+       extracted the steps are 51.4 MHz at tt (code 8, 0.6 V, curves run of
+       make plots), and the chosen band reaches 47.0 to 119.6 MHz on each side
+       of its lock point (band bench, final CI run).
      - band bench at every corner (both sides of 0.6 V printed). Mismatch
-       of the small units: swing_mismatch at ss_hot draws it; a band row
-       under mismatch is not yet run.
+       of the small units: swing_mismatch at ss_hot draws it, and the
+       crossings run the band bench under 8 fixed-seed samples at ss_cold
+       (doc/crossings.rst).
    * - R3-1
      - A run cost 11,830 s of CPU on the schematic alone, about 100 minutes
        on a 2-core machine before the drawn core, the model and the fault
@@ -126,7 +133,8 @@ that covers it. "Not yet" names the stage that will cover it.
        band step measures the predicted band and its neighbour), 12 to 19
        points a trim. Points of 50 ns at a 7 ps step with the trapezoidal
        warp taken out. The extracted fingers are merged back into m before
-       simulation.
+       simulation. 15 to 19 points a trim in the final CI run, whose whole
+       .ci/run took 4,059 s of CPU.
      - The README's CPU table from the CI run. doc/accuracy.rst: step and
        length check at the corner that settles slowest (accuracy bench).
    * - R3-2
@@ -263,7 +271,10 @@ that covers it. "Not yet" names the stage that will cover it.
      - startup bench at every corner, with the ratio held to 0.67 to 1.5 by
        the project's row startup_growth_ratio (a [[goal]] bounds only the
        run's row and cell figures, so it could not take a bench figure).
-       0.964 to 0.986 in CI.
+       0.948 to 1.005 in the final CI run, with every block extracted. The
+       bench also prints when the tail current reaches 90% of its final
+       value after the supply step: 43.5 to 52.8 ns, against a start-up of
+       41.0 to 60.0 ns, so the start-up row is the bias and tail settling.
    * - R4-10
      - Capacitance-only extraction hides the switch's contacts.
      - serious

@@ -107,9 +107,11 @@ Where the model stands
 ----------------------
 
 With the loads in shunt form, the buffer's swing, the transcapacitances and
-every block extracted (``signoff sim signoff/vco.toml model_ac --corner
-tt``, and the model row from ``signoff sim signoff/vco.toml model --corner
-ss_hot``):
+every block extracted. The small-signal columns are from
+``signoff sim signoff/vco.toml model_ac --corner tt`` (``make model-ac``),
+and the large-signal ones from the model bench of the final CI run, at
+every corner. The model bench prints the size of the error; the model is
+low at every band and corner.
 
 .. list-table::
    :header-rows: 1
@@ -119,51 +121,69 @@ ss_hot``):
      - tt, small signal
      - tt, large signal
      - ss_hot, large signal
+     - ss_cold, large signal
+     - ff_cold, large signal
    * - 0
-     - 5731.4 / 5737.5 MHz
+     - 5730.9 / 5737.1 MHz
      - -0.107%
      - -0.319%
-     - -0.326%
+     - -0.327%
+     - -0.383%
+     - -0.312%
    * - 1
-     - 5657.5 / 5662.5 MHz
-     - -0.088%
-     - -0.298%
-     - -0.302%
+     - 5657.0 / 5662.0 MHz
+     - -0.089%
+     - -0.295%
+     - -0.303%
+     - -0.353%
+     - -0.293%
    * - 2
-     - 5579.8 / 5584.9 MHz
-     - -0.092%
-     - -0.290%
+     - 5579.4 / 5584.5 MHz
+     - -0.093%
+     - -0.299%
+     - -0.296%
+     - -0.343%
      - -0.295%
    * - 3
-     - 5511.3 / 5515.6 MHz
-     - -0.078%
+     - 5510.9 / 5515.2 MHz
+     - -0.079%
      - -0.267%
-     - -0.271%
+     - -0.272%
+     - -0.315%
+     - -0.285%
    * - 4
-     - 5437.0 / 5441.7 MHz
+     - 5436.6 / 5441.3 MHz
      - -0.086%
-     - -0.264%
      - -0.263%
+     - -0.265%
+     - -0.309%
+     - -0.283%
    * - 5
-     - 5372.4 / 5376.4 MHz
+     - 5372.0 / 5376.0 MHz
      - -0.074%
      - -0.246%
      - -0.238%
+     - -0.284%
+     - -0.269%
    * - 6
-     - 5305.5 / 5309.2 MHz
-     - -0.069%
-     - -0.233%
+     - 5305.2 / 5308.9 MHz
+     - -0.070%
+     - -0.234%
      - -0.223%
+     - -0.264%
+     - -0.262%
    * - 7
-     - 5245.3 / 5248.5 MHz
+     - 5244.9 / 5248.1 MHz
      - -0.061%
-     - -0.213%
-     - -0.201%
+     - -0.214%
+     - -0.202%
+     - -0.242%
+     - -0.249%
 
 The small-signal error fell from 0.14 to 0.19% to 0.06 to 0.11%, but the
 large-signal one did not move, so what is left is large-signal and lies in
 the core. The model's transistor carries a fitted channel charge (1.36 fF
 rms over the fit's grid) that the swing drives through cut-off and triode
-every cycle, and it reads 0.2 to 0.33% low over the bands. The attempts are
+every cycle, and it reads 0.2 to 0.38% low over the bands and corners. The attempts are
 in doc/attempts/model_accuracy.rst, and the 0.3% aim stands in
 signoff/pending.

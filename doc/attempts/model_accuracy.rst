@@ -37,4 +37,17 @@ has the tables.
        the row did not move, so the rest is large-signal in the core
      - 0.319% / 0.326%
 
-The row stays met at 1%, and the 0.3% aim stands in signoff/pending.
+The attempts were judged at tt and ss_hot. The final CI run, after the
+buffer's loads were lengthened (doc/failures.rst), read the row at every
+corner with every block extracted: 0.319% at tt, 0.327% at ss_hot, 0.383%
+at ss_cold and 0.312% at ff_cold, always at band 0 and always model low.
+Bands 3 to 7 lie under 0.3% at tt, ss_hot and ff_cold, and bands 5 to 7 at
+ss_cold. The row stays met at 1%, and the 0.3% aim stands in
+signoff/pending with these figures.
+
+What the analysis points to next is the core's channel charge under the
+swing: the model's transistor takes a charge fitted over a grid of
+operating points, and the swing drives it through cut-off and triode each
+cycle. A fit weighted by where the swing spends its time, or a charge taken
+from a large-signal characterisation of the core alone, is the lever for a
+fourth attempt; it was not run.

@@ -51,45 +51,58 @@ tank and source coils are lumped models outside the drawn macro, as the kit
 has no inductor. Each trimmed bench runs the trim search itself at its own
 corner and sample. The Source column says what each figure comes from.
 
-| Row | Limit | Worst | Where | Range over corners | Status |
-|---|---|---|---|---|---|
-| band_low, chosen band's lowest frequency | 4840 MHz max | 4799.6 MHz | ff_cold | 4751.7 to 4799.6 | met, extracted core and bank |
-| band_high, chosen band's highest frequency | 4900 MHz min | 4948.1 MHz | ss_cold | 4948.1 to 4981.3 | met, extracted core and bank |
-| startup, 90% of the settled swing after a supply step at 1.14 V | 100 ns max | 53.0 ns | ss_cold | 37.6 to 53.0 | met, extracted core and bank |
-| swing, tank, trimmed code, ss_hot | 0.6 V min | 0.748 V | ss_hot | | met, extracted core and bank |
-| swing_mismatch, 8 fixed-seed samples | 0.6 V min | 0.716 V | ss_hot sample 1 | 0.716 to 0.780 | met, extracted core and bank |
-| pushing, 1.14 to 1.26 V | 200 MHz/V max | 90.1 MHz/V | ss_cold | 38.8 to 90.1 | met, extracted core and bank |
-| power, code 8, whole macro from the supply | 7 mW max | 6.21 mW | tt | | met, extracted core and bank |
-| lo_swing, LO at the divider gates | 0.3 V min | 0.448 V | ff_cold | 0.448 to 0.511 | met, extracted core and bank |
-| lo_lock, tune voltage at 4.87 GHz | 0.4 to 0.8 V | 0.592 V | tt | | met, extracted core and bank |
-| model, Verilog-A model against transistors, every band code at 0.6 V | 1% max | 0.956% | ss_hot | 0.661 to 0.956 | met, model against extracted core and bank |
-| phase_noise (stretch), estimate from .noise | -110 dBc/Hz max | -108.6 dBc/Hz | ss_hot | -111.3 to -108.6 | missed at ss_hot, stretch, estimate |
-| negres_margin_mid, code 8, 0.6 V | 3 min | 3.10 | ss_hot | 3.10 to 4.90 | met, extracted core and bank |
-| negres_margin_low, code 0, worst tune | 1.5 min | 2.37 | ss_hot | 2.37 to 3.40 | met, extracted core and bank |
-| startup_growth_ratio, envelope growth over negres | 0.67 to 1.5 | 0.965 | ss_hot | 0.965 to 0.987 | met, extracted core and bank |
-| gross_negres (vco_core alone), code-8 tail | 2.8 mS min | 3.28 mS | ss_hot | 3.28 to 3.98 | met, extracted core |
-| binary_step (band_bank alone), bits 1 and 2 over 2 and 4 times bit 0 | 0.95 to 1.15 | 1.032 | ss_hot | 1.032 to 1.045 | met, extracted bank |
+| Row | Limit | Worst | Where | Range over corners | Status | Source |
+|---|---|---|---|---|---|---|
+| band_low, chosen band's lowest frequency | 4840 MHz max | 4819.9 MHz | ff_cold | 4757.8 to 4819.9 | met | extracted layout |
+| band_high, chosen band's highest frequency | 4900 MHz min | 4950.1 MHz | ss_hot | 4950.1 to 5001.1 | met | extracted layout |
+| startup, 90% of the settled swing after a supply step at 1.14 V | 100 ns max | 60.0 ns | ss_hot | 41.0 to 60.0 | met | extracted layout |
+| swing, tank, trimmed code, ss_hot | 0.6 V min | 0.736 V | ss_hot | | met | extracted layout |
+| swing_mismatch, 8 fixed-seed samples | 0.6 V min | 0.652 V | ss_hot sample 4 | 0.652 to 0.794 | met | extracted layout |
+| pushing, 1.14 to 1.26 V | 200 MHz/V max | 89.1 MHz/V | ss_cold | 39.2 to 89.1 | met | extracted layout |
+| power, code 8, whole macro from the supply | 7 mW max | 6.23 mW | tt | | met | extracted layout |
+| lo_swing, LO at the divider gates | 0.3 V min | 0.439 V | ff_cold | 0.439 to 0.487 | met | extracted layout |
+| lo_lock, tune voltage at 4.87 GHz | 0.4 to 0.8 V | 0.504 V | tt | | met | extracted layout |
+| model, Verilog-A model against transistors, every band code at 0.6 V | 1% max | 0.383% | ss_cold | 0.312 to 0.383 | met (model low; aim 0.3% pending) | model against extracted layout |
+| phase_noise (stretch), estimate from .noise | -110 dBc/Hz max | -108.5 dBc/Hz | ss_hot | -111.5 to -108.5 | missed at ss_hot, stretch | extracted layout, estimate |
+| negres_margin_mid, code 8, 0.6 V | 3 min | 3.10 | ss_hot | 3.10 to 4.91 | met | extracted layout |
+| negres_margin_low, code 0, worst tune | 1.5 min | 2.37 | ss_hot | 2.37 to 3.41 | met | extracted layout |
+| startup_growth_ratio, envelope growth over negres | 0.67 to 1.5 | 0.948 | ss_hot | 0.948 to 1.005 | met | extracted layout |
+| gross_negres (vco_core alone), code-8 tail | 2.8 mS min | 3.28 mS | ss_hot | 3.28 to 3.98 | met | extracted core |
+| binary_step (band_bank alone), bits 1 and 2 over 2 and 4 times bit 0 | 0.95 to 1.15 | 1.032 | ss_hot | 1.032 to 1.045 | met | extracted bank |
+| step_error (current_dac alone), largest step error over codes 0 to 15, 10 samples a corner | 0.5 step max | 0.071 | ff_cold sample 1 | 0.020 to 0.071 | met | extracted DAC |
+| lo_buffer_swing (lo_buffer alone), 0.6 V peak input at 4.87 GHz | 0.33 V min | 0.338 V | ff_hot_low | 0.338 to 0.411 | met | extracted buffer |
+| dac_reference (bias alone), vbn leg from 20 uA | 95 to 125 uA | 112.6 uA | ss_hot | 111.4 to 112.6 | met | extracted bias block |
 
-The power figure is the whole macro from the supply, bias block included,
-so it bounds the core plus buffer power from above. The negres margins are
-the gross negative conductance across the drains over the total tank loss
-(tank coil taken out, every other load in place, small-signal AC at
-4.87 GHz, the passive loss read with the tail current off). The loss split
-by block is in doc/loss.rst. In the same runs the bank alone loses
-0.114 mS at band 7 and ss_hot (Q 28.6), and the loaded Q across the drains
-is 6.71 at ss_hot, band 7, and 7.3 or more at the bands the trim picks. The
-start-up row takes the settled swing from the kicked-tank point at the
-trimmed codes, and startup_growth_ratio compares the small-signal envelope
+The first eleven rows are the specification's, the rest the project's
+own. The whole-circuit rows (the first fourteen) run on signoff/vco.toml at
+tt, ss_hot, ss_cold and ff_cold where the specification gives no corner,
+and each block's own row runs on its own configuration (signoff/BLOCK.toml)
+at tt, ss_hot and ff_cold, the buffer's also at ff_hot_low, the crossing
+where it first missed (doc/crossings.rst). The power figure is the whole
+macro from the supply, bias block included, so it bounds the core plus
+buffer power from above. The negres margins are the gross negative
+conductance across the drains over the total tank loss (tank coil taken
+out, every other load in place, small-signal AC at 4.87 GHz, the passive
+loss read with the tail current off). The loss split by block is in
+doc/loss.rst. In the same CI run the bank alone loses 0.114 mS at band 7
+and ss_hot (Q 28.6), and the loaded Q across the drains is 6.70 at ss_hot,
+band 7, and 7.31 or more at the bands the trim picks. The start-up row
+takes the settled swing from the kicked-tank point at the trimmed codes;
+the startup bench also prints when the tail current reaches 90% of its
+final value after the supply step (43.5 to 52.8 ns), which is most of the
+start-up time. startup_growth_ratio compares the small-signal envelope
 after a 1 mV kick with (gross - loss)/(2 C) from negres. The phase noise is
 a Leeson-type estimate: the noise current across the drains comes from
 .noise at the operating point, and ngspice has no periodic noise analysis.
-A varactor section's simulated mismatch is that of a single finger, about
-5.5 times too large, because its 30 fingers are one instance with m.
-The verdicts are SIGNOFF PASS for vco and band_bank, and SIGNOFF OPEN for
-vco_core (Magic's licon.16 on the kit's varactor, a tool item). The
-contacts on the bank's RF path, which capacitance-only extraction leaves
-out, stand in signoff/pending. The drawn blocks are shown in
-doc/vco_core_layout.png and doc/band_bank_layout.png.
+The model row's figure is the size of the error; the model reads low at
+every band and corner (doc/model_bias.rst). A varactor section's simulated
+mismatch is that of a single finger, about 5.5 times too large, because its
+30 fingers are one instance with m. The verdicts are SIGNOFF PASS for vco,
+band_bank, current_dac, lo_buffer and bias, and SIGNOFF OPEN for vco_core
+(Magic's licon.16 on the kit's varactor, a tool item). The contacts on the
+bank's RF path, which capacitance-only extraction leaves out, stand in
+signoff/pending. The drawn blocks are shown in doc/BLOCK_layout.png, one
+picture a block.
 
 ## Blocks
 
@@ -147,38 +160,40 @@ gnuplot-nox when it is missing. These five run outside CI.
 
 ## CPU record
 
-From the final CI run (.ci/run on a clean clone). Each bench prints its own
-CPU seconds (bench_cpu_seconds, its own and its ngspice runs' user and system
-time from the kernel) and its CPU per point. A point is one kicked-tank
-transient of 50 ns at 7 ps, one 80 ns supply-step or 5 ns kick transient in
-startup, or one AC or noise solution in negres and pn; the model bench
-counts its transistor points only. A trim search took 14 to 19 points (band
-bench, four corners). The column before the redraw is the CI run of the
-previous stage, with the old bank and core.
+From the final CI run (.ci/run on a clean clone, empty HOME). Each bench
+prints its own CPU seconds (bench_cpu_seconds, its own and its ngspice
+runs' user and system time from the kernel) and its CPU per point. A point
+is one kicked-tank transient of 50 ns at 7 ps, one 80 ns supply-step or
+5 ns kick transient in startup, or one AC or noise solution in negres and
+pn; the model bench counts its transistor points only. A trim search took
+15 to 19 points (band bench, four corners). The last column is the CI run
+of the previous stage, with the core and bank drawn and the other blocks
+as schematics.
 
-| Bench | Runs | Points | CPU | Longest run | CPU a point | Before the redraw |
+| Bench | Runs | Points | CPU | Longest run | CPU a point | Previous stage |
 |---|---|---|---|---|---|---|
-| band | 4 | 85 | 895 s | 228 s | 10.5 s | 7.7 s |
-| startup | 4 | 84 | 885 s | 240 s | 10.5 s | 9.2 s |
-| swing (with 8 mismatch samples) | 9 | 160 | 1511 s | 190 s | 9.4 s | 7.7 s |
-| pushing | 4 | 74 | 696 s | 215 s | 9.4 s | 8.1 s |
-| power | 1 | 8 | 79 s | 79 s | 9.8 s | 8.1 s |
-| lo | 4 | 66 | 634 s | 198 s | 9.6 s | 8.1 s |
-| negres | 4 | 104 | 69 s | 18 s | 0.7 s | 0.5 s |
-| pn | 4 | 73 | 628 s | 178 s | 8.6 s | 7.3 s |
-| model | 4 | 32 | 410 s | 110 s | 12.8 s | 10.1 s |
-| fault varactor_to_vss (negres, every corner) | 4 | 104 | 76 s | 20 s | 0.7 s | |
-| fault band_swap (model, every corner) | 4 | 32 | 433 s | 112 s | 13.5 s | 10.1 s |
-| benches and faults | 46 | 822 | 6316 s | | | |
+| band | 4 | 86 | 507 s | 139 s | 5.9 s | 10.5 s |
+| startup | 4 | 85 | 503 s | 143 s | 5.9 s | 10.5 s |
+| swing (with 8 mismatch samples) | 9 | 154 | 913 s | 119 s | 5.9 s | 9.4 s |
+| pushing | 4 | 79 | 533 s | 161 s | 6.7 s | 9.4 s |
+| power | 1 | 8 | 53 s | 53 s | 6.7 s | 9.8 s |
+| lo | 4 | 71 | 466 s | 131 s | 6.6 s | 9.6 s |
+| negres | 4 | 104 | 39 s | 12 s | 0.4 s | 0.7 s |
+| pn | 4 | 76 | 393 s | 112 s | 5.2 s | 8.6 s |
+| model | 4 | 32 | 257 s | 70 s | 8.0 s | 12.8 s |
+| fault varactor_to_vss (negres, every corner) | 4 | 104 | 44 s | 11 s | 0.4 s | 0.7 s |
+| fault band_swap (model, every corner) | 4 | 32 | 209 s | 55 s | 6.5 s | 13.5 s |
+| benches and faults | 46 | 831 | 3918 s | | | |
 
 The whole of .ci/run (Debian check, unit tests, layouts, extraction, the
-model's compilation, the three configurations with their faults) took
-6,407 s of user and system CPU and 18.2 minutes of wall time on 8 cores.
-On a 2-core machine that is about 54 minutes, inside the 120-minute limit,
-but 7% over the 6,000 s budget of the architecture. The last three CI runs
-of this design, with the same 822 points and the same figures to every
-printed digit, took 5,235 s (with 10 kohm section feeds), 5,932 s and
-6,407 s: the CPU a point of every bench rose by the same share from run to
-run, so the spread is the machine's speed and not the design. The budget
-is therefore not met with any margin, and it stands in signoff/pending.
-The varactor fault now reruns the cheap negres row instead of the lo bench.
+model's compilation, the six configurations with their faults) took
+4,059 s of user and system CPU and 11.5 minutes of wall time on 8 cores,
+against the architecture's budget of 6,000 s. On a 2-core machine that is
+about 34 minutes, inside the 120-minute limit. The drawn DAC, buffer and
+bias blocks' own configurations (drc, lvs, extraction and their rows) took
+about 35 s of wall time in all (their reports' check times). The CPU a point fell by about 40% from the previous
+stage although the whole circuit gained three extracted blocks; the finger
+merge keeps their device counts near the schematics' (doc/failures.rst), but
+the earlier CI runs of one design with the same points spread by 22%
+(5,235 to 6,407 s), so part of the fall may be the machine's speed. This
+record is from one run.
