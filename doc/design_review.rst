@@ -134,7 +134,7 @@ that covers it. "Not yet" names the stage that will cover it.
        points a trim. Points of 50 ns at a 7 ps step with the trapezoidal
        warp taken out. The extracted fingers are merged back into m before
        simulation. 15 to 19 points a trim in the final CI run, whose whole
-       .ci/run took 4,059 s of CPU.
+       .ci/run took 4,150 s of CPU.
      - The README's CPU table from the CI run. doc/accuracy.rst: step and
        length check at the corner that settles slowest (accuracy bench).
    * - R3-2

@@ -172,28 +172,30 @@ as schematics.
 
 | Bench | Runs | Points | CPU | Longest run | CPU a point | Previous stage |
 |---|---|---|---|---|---|---|
-| band | 4 | 86 | 507 s | 139 s | 5.9 s | 10.5 s |
-| startup | 4 | 85 | 503 s | 143 s | 5.9 s | 10.5 s |
-| swing (with 8 mismatch samples) | 9 | 154 | 913 s | 119 s | 5.9 s | 9.4 s |
-| pushing | 4 | 79 | 533 s | 161 s | 6.7 s | 9.4 s |
-| power | 1 | 8 | 53 s | 53 s | 6.7 s | 9.8 s |
-| lo | 4 | 71 | 466 s | 131 s | 6.6 s | 9.6 s |
-| negres | 4 | 104 | 39 s | 12 s | 0.4 s | 0.7 s |
-| pn | 4 | 76 | 393 s | 112 s | 5.2 s | 8.6 s |
-| model | 4 | 32 | 257 s | 70 s | 8.0 s | 12.8 s |
-| fault varactor_to_vss (negres, every corner) | 4 | 104 | 44 s | 11 s | 0.4 s | 0.7 s |
-| fault band_swap (model, every corner) | 4 | 32 | 209 s | 55 s | 6.5 s | 13.5 s |
-| benches and faults | 46 | 831 | 3918 s | | | |
+| band | 4 | 86 | 591 s | 163 s | 6.9 s | 10.5 s |
+| startup | 4 | 85 | 586 s | 162 s | 6.9 s | 10.5 s |
+| swing (with 8 mismatch samples) | 9 | 154 | 990 s | 131 s | 6.4 s | 9.4 s |
+| pushing | 4 | 79 | 482 s | 138 s | 6.1 s | 9.4 s |
+| power | 1 | 8 | 51 s | 51 s | 6.4 s | 9.8 s |
+| lo | 4 | 71 | 430 s | 125 s | 6.1 s | 9.6 s |
+| negres | 4 | 104 | 40 s | 11 s | 0.4 s | 0.7 s |
+| pn | 4 | 76 | 377 s | 106 s | 5.0 s | 8.6 s |
+| model | 4 | 32 | 230 s | 61 s | 7.2 s | 12.8 s |
+| fault varactor_to_vss (negres, every corner) | 4 | 104 | 36 s | 9 s | 0.3 s | 0.7 s |
+| fault band_swap (model, every corner) | 4 | 32 | 194 s | 54 s | 6.1 s | 13.5 s |
+| benches and faults | 46 | 831 | 4005 s | | | |
 
 The whole of .ci/run (Debian check, unit tests, layouts, extraction, the
 model's compilation, the six configurations with their faults) took
-4,059 s of user and system CPU and 11.5 minutes of wall time on 8 cores,
+4,150 s of user and system CPU and 11.8 minutes of wall time on 8 cores,
 against the architecture's budget of 6,000 s. On a 2-core machine that is
-about 34 minutes, inside the 120-minute limit. The drawn DAC, buffer and
+about 35 minutes, inside the 120-minute limit. The drawn DAC, buffer and
 bias blocks' own configurations (drc, lvs, extraction and their rows) took
-about 35 s of wall time in all (their reports' check times). The CPU a point fell by about 40% from the previous
-stage although the whole circuit gained three extracted blocks; the finger
-merge keeps their device counts near the schematics' (doc/failures.rst), but
-the earlier CI runs of one design with the same points spread by 22%
-(5,235 to 6,407 s), so part of the fall may be the machine's speed. This
-record is from one run.
+about 35 s of wall time in all (their reports' check times). The CI run
+before it, on the same design with only the documents older, gave the same
+row and fault figures in its reports in 4,059 s. The CPU a point fell by about
+35% from the previous stage although the whole circuit gained three
+extracted blocks; the finger merge keeps their device counts near the
+schematics' (doc/failures.rst), but the earlier CI runs of one design with
+the same points spread by 22% (5,235 to 6,407 s), so part of the fall may
+be the machine's speed.
