@@ -20,12 +20,17 @@ unit:
 	tclsh tests/spice_reader.test
 	tclsh tests/rst.test
 	tclsh tests/merge.test
+	tclsh tests/bench.test
+	tclsh tests/hier.test
+	tclsh tests/symbol.test
+	tclsh tests/pin_map.test
 	$(PYTHON_EXE) tests/tap_contacts_test.py
 
 # Stands in for Magic's licon.16, which flags every varactor finger of the kit's
 # generator as an uncontacted tap (signoff/pending)
 taps: layout
-	$(PYTHON_EXE) tests/tap_contacts.py build/layout/vco_core.gds:vco_core build/layout/band_bank.gds:band_bank
+	$(PYTHON_EXE) tests/tap_contacts.py build/layout/vco_core.gds:vco_core build/layout/band_bank.gds:band_bank \
+	  build/layout/vco_macro.gds:vco_macro
 
 signoff:
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
@@ -51,7 +56,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 BLOCKS := vco_core band_bank current_dac lo_buffer bias
 
-layout: $(BLOCKS:%=build/layout/%.gds)
+layout: $(BLOCKS:%=build/layout/%.gds) build/layout/vco_macro.gds
 
 # Magic leaves a failing script with status 0, so the GDS itself is checked.
 build/layout/%.gds: layout/%.tcl
@@ -62,11 +67,31 @@ build/layout/%.gds: layout/%.tcl
 
 build/layout/vco_core.gds: layout/varactor_section.tcl
 
+# The macro reads the five block GDS files into one session. Two files that
+# carry different kit cells under one name would leave one drawing for both,
+# which Magic reports as 'already existed'. Its LEF comes from the same run.
+build/layout/vco_macro.gds: layout/vco_macro.tcl layout/varactor_section.tcl $(BLOCKS:%=build/layout/%.gds)
+	mkdir -p build/layout build/lef
+	rm -f $@ build/lef/vco_macro.lef
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/vco_macro.log 2>&1
+	! grep -i 'already existed' build/layout/vco_macro.log
+	test -s $@ || { grep -i error build/layout/vco_macro.log; exit 1; }
+	test -s build/lef/vco_macro.lef
+
 # Capacitance-only extraction of the drawn blocks for the whole circuit, with
 # parallel fingers merged into m
-EXTRACTED := $(BLOCKS:%=build/extracted/%.merged.spice)
+EXTRACTED := $(BLOCKS:%=build/extracted/%.merged.spice) build/extracted/vco_macro.hier.spice
 .PHONY: extracted
 extracted: $(EXTRACTED)
+
+# The macro hierarchical: each block as extracted on its own with its fingers
+# merged, and the macro's top holding the assembly's wiring, found from
+# Magic's flat extraction of the whole macro (layout/hier_macro.tcl)
+build/extracted/vco_macro.hier.spice: build/layout/vco_macro.gds layout/hier_macro.tcl cells/vco_macro.spice \
+  $(BLOCKS:%=build/extracted/%.merged.spice)
+	signoff extract layout/flat_macro.toml vco_macro
+	tclsh layout/hier_macro.tcl build/extracted/vco_macro.spice cells/vco_macro.spice build/extracted > $@.tmp
+	mv $@.tmp $@
 
 build/extracted/%.merged.spice: build/layout/%.gds layout/merge_parallel.tcl
 	signoff extract signoff/$*.toml $*
@@ -84,7 +109,7 @@ build/model/vco_tank.osdi: model/vco_tank.va
 	openvaf $< -o $@
 
 layout-png: layout
-	for block in $(BLOCKS); do $(PYTHON_EXE) layout/png.py $$block || exit 1; done
+	for block in $(BLOCKS) vco_macro; do $(PYTHON_EXE) layout/png.py $$block || exit 1; done
 
 # Crossings of the ranges, outside CI. Each block's shortest bench runs once at
 # each crossing, two runs at a time, and the band bench under mismatch last
@@ -130,7 +155,7 @@ PLOT_CASE_startup_wave := tt_vdd_1.14
 plot_dir = build/plots/$(1)/spec/$(1)/$(or $(PLOT_CASE_$(1)),tt)
 
 plots: layout-png $(PLOTS)
-	@for png in $(PLOTS) $(BLOCKS:%=doc/%_layout.png); do \
+	@for png in $(PLOTS) $(BLOCKS:%=doc/%_layout.png) doc/vco_macro_layout.png; do \
 	  size=$$(stat -c %s $$png) || exit 1; \
 	  echo "$$png: $$((size / 1024)) kB"; \
 	  test $$size -lt 153600 || { echo "$$png is over 150 kB"; exit 1; }; \

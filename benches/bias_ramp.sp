@@ -1,4 +1,4 @@
-Bias block started from a slow supply ramp, with the blocks it feeds
+Bias block in the macro started from a slow supply ramp, with the blocks it feeds
 
 * supply from 0 V to the corner's vdd in 10 us, then held
 .param rise=10u
@@ -9,22 +9,17 @@ Iref vdd iref {iref}
 Rref vdd iref 1Meg
 Cref iref 0 0.5p
 
-Xbias iref vbias vbn vbuf vvar0 vvar1 vvar2 vdd 0 bias
-
-* The coils are replaced by their series loss, so the core can't oscillate
+* The macro with its blocks: band code 0, current code 8 (cur3 driven from
+* vdd through 1 kohm, the other code pins on 0 V), the LO outputs open. The
+* coils are replaced by their series loss, so the core can't oscillate
 * during the 20 us run. The sections' DC shift under a swing is therefore
-* not included here.
-Xcore outp outn srcp srcn vtune vbias vvar0 vvar1 vvar2 0 vco_core
+* not included here. The bias outputs are the macro's inner nets.
+Xmacro vdd 0 iref vtune 0 0 0 0 0 0 cur3 lop lon outp outn srcp srcn tail vco_macro
 Rtankp vdd outp 7.65
 Rtankn vdd outn 7.65
 Rsourcep srcp tail 30.6
 Rsourcen srcn tail 30.6
-
-* current DAC at code 8, the pin driven from vdd through 1 kohm
-Xdac tail vbn 0 0 0 cur3 vdd 0 current_dac
 Rcur3 vdd cur3 1k
-
-Xbuffer outp outn lop lon vbuf vdd 0 lo_buffer
 
 * tune voltage through 1 kohm, 10 pF at the pin
 Vtune tune_source 0 0.6
@@ -33,14 +28,14 @@ Ctune vtune 0 10p
 
 .control
 set num_threads=1
-save v(vdd) v(vbias) v(vbn) v(vbuf) v(vvar0) v(vvar1) v(vvar2) i(vdd)
+save v(vdd) v(xmacro.vbias) v(xmacro.vbn) v(xmacro.vbuf) v(xmacro.vvar0) v(xmacro.vvar1) v(xmacro.vvar2) i(vdd)
 
 * The same supply as a 1 ns step gives the reference state
 alterparam rise=1n
 reset
 tran 1n 2u 0 10n
 foreach node vbias vbn vbuf vvar0 vvar1 vvar2
-  let step_$node = v($node)[length(time) - 1]
+  let step_$node = v(xmacro.$node)[length(time) - 1]
 end
 
 alterparam rise=10u
@@ -56,8 +51,8 @@ let index = vector(length(time))
 let shift = 0
 let latest = 0
 foreach node vbias vbn vbuf vvar0 vvar1 vvar2
-  let final_$node = v($node)[length(time) - 1]
-  let outside = abs(v($node) - final_$node) gt 0.01 * abs(final_$node)
+  let final_$node = v(xmacro.$node)[length(time) - 1]
+  let outside = abs(v(xmacro.$node) - final_$node) gt 0.01 * abs(final_$node)
   let settle_$node = time[vecmax(outside * index) + 1]
   let change = abs(final_$node / tran1.step_$node - 1)
   let shift = (shift + change + abs(shift - change)) / 2

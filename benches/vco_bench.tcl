@@ -314,9 +314,12 @@ proc ::bench::noise_body {codes} {
 proc ::bench::noise_shares {codes text} {
     variable root
     set found [::loss::noise_parts $text]
+    # the levels a device's path goes through: the top level, the macro's
+    # blocks and the core's devices; a path stops at any other block
     set cells [dict create "" [::loss::elements [noise_body $codes]] \
         vco [::loss::elements [::spice::read_source [file join $root cells vco.spice] bench] vco] \
-        vco_core [::loss::elements [::spice::read_source $::env(SIGNOFF_NETLIST) bench] vco_core]]
+        vco_macro [::loss::elements [cells_text] vco_macro] \
+        vco_core [::loss::elements [cells_text] vco_core]]
     set elements {}
     dict for {device power} [dict get $found parts] {
         set element [::loss::owner $device $cells]
@@ -337,24 +340,113 @@ proc ::bench::noise_source {density sample_time} {
 }
 
 # The top level with the tank coil taken out and 1 H chokes for the drains'
-# DC. With the tail off, the DAC's mirror gates go to ground instead of vbn.
+# DC, with the tail on or off (without_coil)
 proc ::bench::circuit_without_coil {tail} {
-    set handle [open [file join $::bench::root cells vco.spice]]
-    set text [read $handle]
-    close $handle
+    set text [::spice::read_source [file join $::bench::root cells vco.spice] bench]
+    set ports [expr {$tail eq "off" ? [macro_ports] : {}}]
+    return [without_coil $text $tail $ports]
+}
+
+# The lines of cells/vco.spice (text) as a top level, without the tank coil.
+# With the tail off, the macro's tail pin, found by its place among the
+# macro's ports, goes to a node of its own (tail_open): the DAC then drives
+# nothing and the source coils' common point carries no current. An edit
+# that would change nothing (no Xmacro line, no tail port, a pin that
+# reaches no coil) is an error, since the passive runs would then read the
+# active core.
+proc ::bench::without_coil {text tail ports} {
+    if {$tail ni {on off}} {
+        error "bench: tail '$tail' is neither on nor off"
+    }
     set kept {}
+    set opened {}
     foreach line [split $text \n] {
         if {[regexp -nocase {^\s*(\.subckt|\.ends|xtank\s)} $line]} {
             continue
         }
-        if {$tail eq "off" && [regexp -nocase {^\s*xdac\s} $line]} {
-            if {![regsub -nocase {^(\s*xdac\s+\S+\s+)vbn\s} $line {\1vss } line]} {
-                error "negres: the DAC instance has no vbn pin where expected: $line"
-            }
+        if {$tail eq "off" && [regexp -nocase {^\s*xmacro\s} $line]} {
+            lassign [open_tail $line $ports] line common
+            lappend opened $common
         }
         lappend kept $line
     }
-    return "[join $kept \n]\nVground vss 0 0\n* DC feed in place of the tank coil\nLfeedp vdd outp 1\nLfeedn vdd outn 1\n"
+    set text "[join $kept \n]\nVground vss 0 0\n* DC feed in place of the tank coil\nLfeedp vdd outp 1\nLfeedn vdd outn 1\n"
+    if {$tail eq "on"} {
+        return $text
+    }
+    if {[llength $opened] != 1} {
+        error "bench: cells/vco.spice has [llength $opened] Xmacro lines, expected one to open the tail from"
+    }
+    set common [lindex $opened 0]
+    set reached 0
+    foreach line $kept {
+        regsub {(;|\s\$\s).*$} [string tolower $line] {} body
+        set words [regexp -all -inline {\S+} $body]
+        if {[string match x* [lindex $words 0]] && [lindex $words 0] ne "xmacro" && $common in [lrange $words 1 end-1]} {
+            set reached 1
+        }
+    }
+    if {!$reached} {
+        error "bench: the macro's tail net '$common' reaches no source coil or other instance, so opening it changes nothing"
+    }
+    append text "* tail off: the macro's tail pin is opened from the source coils' common point.\n"
+    append text "* 1 Gohm keeps that point's DC; the core pair then carries about 1 nA, with no gm to speak of.\n"
+    append text "Rtailopen $common vss 1G\n"
+    return $text
+}
+
+# The Xmacro line with its tail pin on tail_open, and the net it had
+proc ::bench::open_tail {line ports} {
+    set position [lsearch -exact [string tolower $ports] tail]
+    if {$position < 0} {
+        error "bench: the macro's ports ($ports) have no tail, so the tail can't be opened"
+    }
+    regsub {(;|\s\$\s).*$} $line {} body
+    set words [regexp -all -inline {\S+} $body]
+    if {[llength [lsearch -all -glob $words *=*]]} {
+        error "bench: the Xmacro line has parameters, which this edit doesn't expect: $line"
+    }
+    set nets [lrange $words 1 end-1]
+    if {[string tolower [lindex $words end]] ne "vco_macro"} {
+        error "bench: the Xmacro line is not an instance of vco_macro: $line"
+    }
+    if {[llength $nets] != [llength $ports]} {
+        error "bench: the Xmacro line has [llength $nets] nets for the macro's [llength $ports] ports: $line"
+    }
+    set common [string tolower [lindex $nets $position]]
+    if {$common in {0 vss tail_open}} {
+        error "bench: the macro's tail pin is on '$common' where the source coils were expected: $line"
+    }
+    lset nets $position tail_open
+    return [list "[lindex $words 0] [join $nets] [lindex $words end]" $common]
+}
+
+# The simulated netlist with its .include lines read in place, and the
+# macro's ports in it
+proc ::bench::cells_text {} {
+    variable cells_text
+    if {![info exists cells_text]} {
+        set cells_text [::spice::netlist_text $::env(SIGNOFF_NETLIST) bench]
+    }
+    return $cells_text
+}
+
+proc ::bench::macro_ports {} {
+    set cells [::spice::subcircuits [cells_text]]
+    if {![dict exists $cells vco_macro]} {
+        error "bench: no vco_macro in $::env(SIGNOFF_NETLIST)"
+    }
+    return [dict get $cells vco_macro ports]
+}
+
+# The same, as one file in the run folder, for the loss partition, which
+# must see the cells it takes apart
+proc ::bench::cells_file {} {
+    variable cells_file
+    if {![info exists cells_file]} {
+        set cells_file [write_file [file join $::env(SIGNOFF_DIR) runs cells.read_in.spice] [cells_text]]
+    }
+    return $cells_file
 }
 
 proc ::bench::across {name codes tail} {
@@ -373,10 +465,11 @@ proc ::bench::across_netlist {name codes tail} {
 
 # Loss conductance across the drains of each block group, tail off and
 # tank coil out, from the power each absorbs. The core is taken apart line
-# by line. The port's own Re(Y) from the same run comes back as port.
+# by line, and the macro around it block by block. The port's own Re(Y)
+# from the same run comes back as port.
 proc ::bench::losses {name codes} {
     set dir [file join $::env(SIGNOFF_DIR) runs]
-    set includes [list $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST)]
+    set includes [list $::env(SIGNOFF_HEADER) [cells_file]]
     set netlist [across_netlist $name $codes off]
     ::bench::incr_points
     set found [::loss::partition $netlist outp outn -include $includes -inside vco_core -dir $dir -name $name]

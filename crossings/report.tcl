@@ -287,8 +287,9 @@ append text {The blocks and their benches are:
 - the whole macro: negres.
 - the whole macro: power, which trims the band at current code 8 first.
 - the whole macro: lo, which trims band and current first.
-- the whole macro: bias_ramp, the bias block with the core, DAC and buffer it feeds,
-  its supply ramped from 0 V in 10 us, at ss_cold and ff_hot_low only.
+- the whole macro: bias_ramp, the bias block in the macro with the core,
+  bank, DAC and buffer it feeds (band code 0, current code 8), its supply
+  ramped from 0 V in 10 us, at ss_cold and ff_hot_low only.
   The coils are replaced by their series loss, so the core does not
   oscillate during the run. A t99 figure is the time after which the output
   stays within 1% of its value at 20 us, and step_shift_pct is the largest

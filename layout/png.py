@@ -17,6 +17,7 @@ LAYERS = [
     ((70, 20), "met3", 0x33cccc),
     ((89, 44), "capm", 0xffaa00),
     ((71, 20), "met4", 0x886600),
+    ((72, 20), "met5", 0xdd2222),
 ]
 
 
@@ -32,7 +33,7 @@ def render(cell, size=900):
         node.source = f"{name} {layer}/{datatype}@1"
         node.fill_color = colour
         node.frame_color = colour
-        node.dither_pattern = 1 if name == "met4" else 5
+        node.dither_pattern = 1 if name in ("met4", "met5") else 5
         node.transparent = True
         view.insert_layer(view.end_layers(), node)
     view.max_hier()

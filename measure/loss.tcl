@@ -12,8 +12,10 @@ namespace eval ::loss {
 # Share of Re(Y) at the port of every R and X element, from the power that
 # each absorbs under 1 A of AC into plus. Every terminal off ground gets a
 # 0 V ammeter, and a share is Re(sum V conj(I)) over |V_port|^2. With
-# -inside CELL the device lines of that cell's one top-level instance are
-# measured in place of the instance.
+# -inside CELL the device lines of that cell's one instance are measured in
+# place of the instance. The instance may sit below the top level (xcore
+# inside xmacro); then each cell on the way down is taken apart as well, its
+# other instances measured at their pins.
 proc ::loss::partition {netlist plus minus args} {
     variable defaultFrequency
     set frequency $defaultFrequency
@@ -65,31 +67,49 @@ proc ::loss::partition {netlist plus minus args} {
         }
     }
 
-    # the instance measured from inside
-    set instance ""
+    # the instances measured from inside: the cell's one instance and every
+    # instance on the way down to it from the top level, so that a cell one
+    # level or more below the top (xmacro.xcore) is taken apart too
+    set fileLines [dict create]
+    foreach file [dict keys $texts] {
+        dict set fileLines $file [Lines [dict get $texts $file] $file]
+    }
+    dict set fileLines $netlist $topLines
+    set path {}
+    set prefixes [dict create "" ""]
+    set steps {}
     if {$inside ne ""} {
-        foreach line $topLines {
-            if {[dict get $line cell] eq "" && [dict get $line kind] eq "x" && [dict get $line model] eq $inside} {
-                if {$instance ne ""} {
-                    error "loss: cell '$inside' has more than one top-level instance in $netlist"
+        set levels [dict create "" {}]
+        set owners [dict create]
+        dict for {file lines} $fileLines {
+            foreach cell [Cells $lines] {
+                dict lappend owners $cell $file
+            }
+            foreach line $lines {
+                if {[dict get $line kind] eq "x"} {
+                    dict lappend levels [dict get $line cell] $line
                 }
-                set instance [dict get $line name]
             }
         }
-        if {$instance eq ""} {
-            error "loss: cell '$inside' has no top-level instance in $netlist"
+        set paths [Paths $levels $inside "" {}]
+        if {![llength $paths]} {
+            error "loss: cell '$inside' has no instance under the top level of $netlist"
         }
-        set owners {}
-        foreach file [dict keys $texts] {
-            if {$inside in [Cells [Lines [dict get $texts $file] $file]]} {
-                lappend owners $file
+        if {[llength $paths] > 1} {
+            set names [lmap found $paths {join [lmap step $found {lindex $step 1}] .}]
+            error "loss: cell '$inside' has [llength $paths] instances ([join $names {, }]) in $netlist, expected one"
+        }
+        set path [lindex $paths 0]
+        set prefix ""
+        foreach step $path {
+            lassign $step parent name cell
+            set count [expr {[dict exists $owners $cell] ? [llength [dict get $owners $cell]] : 0}]
+            if {$count != 1} {
+                error "loss: cell '$cell' is defined $count times in $netlist and its includes, expected once"
             }
-        }
-        if {$inside in [Cells $topLines]} {
-            lappend owners $netlist
-        }
-        if {[llength $owners] != 1} {
-            error "loss: cell '$inside' is defined [llength $owners] times in $netlist and its includes, expected once"
+            append prefix $name.
+            dict set prefixes $cell $prefix
+            lappend steps [list $parent $name]
         }
     }
 
@@ -104,25 +124,25 @@ proc ::loss::partition {netlist plus minus args} {
     set copies {}
     foreach file [list {*}$includes $netlist] {
         set text [expr {$file eq $netlist ? $top : [dict get $texts $file]}]
-        set lines [expr {$file eq $netlist ? $topLines : [Lines $text $file]}]
+        set lines [dict get $fileLines $file]
         set out {}
         set changed 0
         foreach line $lines {
             set cell [dict get $line cell]
             set kind [dict get $line kind]
-            set counted [expr {$cell eq "" || $cell eq $inside}]
+            set counted [dict exists $prefixes $cell]
             if {$counted && $kind ni {"" r x c l k v i}} {
                 error "loss: can't account for the power of '[dict get $line name]' (type $kind) in $file"
             }
             if {$counted} {
                 CheckQuiet $line
             }
-            set measured [expr {$counted && $kind in {r x} && !($cell eq "" && $inside ne "" && [dict get $line name] eq $instance)}]
+            set measured [expr {$counted && $kind in {r x} && [list $cell [dict get $line name]] ni $steps}]
             if {!$measured} {
                 lappend out [dict get $line text]
                 continue
             }
-            set prefix [expr {$cell eq "" ? "" : "$instance."}]
+            set prefix [dict get $prefixes $cell]
             set index [expr {[llength $elements] + 1}]
             lassign [Instrument $line $index $prefix] added terms
             lappend out {*}$added
@@ -224,7 +244,9 @@ proc ::loss::group {elements classifier groups} {
 # line on a section's own node (xsp0_vx for section xsp0) or a section
 # instance is a varactor section, a resistor from a gate to vbias is a gate
 # feed and a transistor is the core pair. Outside the core a block goes by
-# its cell, and a line on lop or lon (the divider gates) with the buffer.
+# its cell, at the top level or inside the macro alike, and a line on lop
+# or lon (the divider gates) with the buffer. The top level and the macro
+# (vco, vco_macro) must be taken apart, as the core must.
 proc ::loss::vco_group {sections element} {
     set nets [dict get $element nets]
     set model [dict get $element model]
@@ -256,7 +278,7 @@ proc ::loss::vco_group {sections element} {
         tank_coil { return tank_coil }
         current_dac { return dac }
         bias { return bias }
-        vco - vco_core {
+        vco - vco_macro - vco_core {
             error "loss: instance '[dict get $element name]' of $model is not taken apart"
         }
     }
@@ -431,6 +453,26 @@ proc ::loss::Lines {text source} {
         error "loss: cell '$cell' has no .ends in $source"
     }
     return $records
+}
+
+# Instance paths from a level down to every instance of target, each as a
+# list of steps {parent name cell}. Levels maps a cell ("" the top level) to
+# its X lines; a cell already on the path is not entered again.
+proc ::loss::Paths {levels target level trail} {
+    set found {}
+    if {![dict exists $levels $level]} {
+        return {}
+    }
+    foreach line [dict get $levels $level] {
+        set cell [dict get $line model]
+        set step [list $level [dict get $line name] $cell]
+        if {$cell eq $target} {
+            lappend found [list {*}$trail $step]
+        } elseif {[dict exists $levels $cell] && $cell ni [lmap entry $trail {lindex $entry 2}]} {
+            lappend found {*}[Paths $levels $target $cell [list {*}$trail $step]]
+        }
+    }
+    return $found
 }
 
 proc ::loss::Cells {lines} {

@@ -770,19 +770,82 @@ proc ::model::fit_buffer_swing {points} {
         [lindex $fitted 0] [lindex $fitted 1] [lindex $fitted 2] $spread]
 }
 
-# Estimated wire loads of the top level, read from its capacitors to vss
+# Wiring capacitance on the tank nets (outp outn srcp srcn tail): the
+# macro's own wiring, its capacitor lines in $SIGNOFF_NETLIST (the blocks'
+# insides are in their own decks), and the coil leads in cells/vco.spice.
+# What is counted, for the differential mode at 4.87 GHz:
+# - from a tank net to ground or to any net that is not a tank net (vbias,
+#   vdd, a varactor tap, a net inside the macro): to ground on that tank net;
+# - between the two drains or the two sources: across them (dd, ss), with
+#   c_dd and c_ss, which loads each side by twice the value in this mode;
+#   from a drain to its own source: with c_ds (ds, both sides together);
+# - between other tank nets (a drain and the other side's source, a source
+#   and the tail): to ground at both ends, as the core's own unmodelled
+#   pairs are;
+# - between two nets that are neither: nothing.
 proc ::model::wires {} {
-    set cells [::spice::subcircuits [::spice::read_source [file join $::bench::root cells vco.spice] model]]
-    set found [dict create outp 0 outn 0 srcp 0 srcn 0 tail 0]
-    foreach words [dict get $cells vco lines] {
-        if {[string index [lindex $words 0] 0] ne "c"} {
+    set top [::spice::subcircuits [::spice::read_source [file join $::bench::root cells vco.spice] model]]
+    set cells [::spice::subcircuits [::spice::netlist_text $::env(SIGNOFF_NETLIST) model]]
+    if {![dict exists $cells vco_macro]} {
+        error "model: no vco_macro in $::env(SIGNOFF_NETLIST), so the macro's wiring can't be read"
+    }
+    if {![dict exists $top vco]} {
+        error "model: no vco in cells/vco.spice"
+    }
+
+    # the macro's ports on the top level's nets, through its one instance
+    set instances [lsearch -all -inline -index end [dict get $top vco lines] vco_macro]
+    if {[llength $instances] != 1} {
+        error "model: cells/vco.spice has [llength $instances] instances of vco_macro, expected one"
+    }
+    set nets [lrange [lindex $instances 0] 1 end-1]
+    set ports [dict get $cells vco_macro ports]
+    if {[llength $nets] != [llength $ports]} {
+        error "model: the macro's instance has [llength $nets] nets for its [llength $ports] ports"
+    }
+    set outer [dict create]
+    foreach port $ports net $nets {
+        dict set outer $port $net
+    }
+
+    set found [dict create outp 0.0 outn 0.0 srcp 0.0 srcn 0.0 tail 0.0 dd 0.0 ss 0.0 ds 0.0]
+    set lines [lmap words [dict get $cells vco_macro lines] {list macro $words}]
+    lappend lines {*}[lmap words [dict get $top vco lines] {list top $words}]
+    foreach entry $lines {
+        lassign $entry level words
+        set kind [string index [lindex $words 0] 0]
+        if {$kind in {x .}} {
             continue
         }
+        if {$kind ne "c"} {
+            error "model: '[join $words]' in the $level level's wiring is not a capacitor, which the model can't place"
+        }
+        if {[llength $words] != 4} {
+            error "model: can't read the capacitor '[join $words]'"
+        }
         lassign $words name a b value
-        if {$b in {vss 0} && [dict exists $found $a]} {
-            dict set found $a [expr {[dict get $found $a] + [::spice::number $value]}]
+        set pair {}
+        foreach net [list $a $b] {
+            if {$level eq "macro"} {
+                set net [expr {[dict exists $outer $net] ? [dict get $outer $net] : "macro.$net"}]
+            }
+            lappend pair [expr {$net in {outp outn srcp srcn tail} ? $net : ""}]
+        }
+        set value [::spice::number $value]
+        switch -- [lsort $pair] {
+            {outn outp} { dict set found dd [expr {[dict get $found dd] + $value}] }
+            {srcn srcp} { dict set found ss [expr {[dict get $found ss] + $value}] }
+            {outp srcp} - {outn srcn} { dict set found ds [expr {[dict get $found ds] + $value}] }
+            default {
+                foreach net $pair {
+                    if {$net ne ""} {
+                        dict set found $net [expr {[dict get $found $net] + $value}]
+                    }
+                }
+            }
         }
     }
+    ::bench::log [format "wiring: %s fF" [join [lmap {key value} $found {format "%s %.3g" $key [expr {$value * 1e15}]}] ", "]]
     return $found
 }
 
@@ -864,5 +927,8 @@ proc ::model::extract {} {
     ::model::set_value c_drain [expr {[::model::value c_drain] + ([dict get $wires outp] + [dict get $wires outn]) / 2}]
     ::model::set_value c_source [expr {[::model::value c_source] + ([dict get $wires srcp] + [dict get $wires srcn]) / 2}]
     ::model::set_value c_tail [expr {$tailCapacitance + [dict get $wires tail]}]
+    ::model::set_value c_dd [expr {[::model::value c_dd] + [dict get $wires dd]}]
+    ::model::set_value c_ss [expr {[::model::value c_ss] + [dict get $wires ss]}]
+    ::model::set_value c_ds [expr {[::model::value c_ds] + [dict get $wires ds] / 2}]
     ::bench::log "model parameters: $::model::values"
 }

@@ -89,6 +89,21 @@ tcltest::test differential "a cell taken apart and a cell at its pins, on a floa
 } -result {1 1 1 1 0 1}
 
 # grouping
+# 1 A into p and out of n sees 1 kohm: the pair's 5 kohm chain (40 uS and
+# 160 uS) and 2 kohm, the leg's 5 kohm and the module's own 10 kohm.
+tcltest::test nested "a cell taken apart one level down, the cell above it taken apart too" -body {
+    set found [shares nested.sp p n -inside pair]
+    note nested $found
+    list [within 40e-6 0.01 [dict get $found pair/ra]] [within 160e-6 0.01 [dict get $found pair/rb]] \
+        [within 0.5e-3 0.01 [dict get $found pair/rab]] [within 0.2e-3 0.01 [dict get $found module/xleg]] \
+        [within 0.1e-3 0.01 [dict get $found module/rm]] [dict exists $found xmod] [dict exists $found module/xpair] \
+        [within 1e-3 0.01 [dict get $found port]]
+} -result {1 1 1 1 1 0 0 1}
+
+tcltest::test nested_twice "a cell to take apart under a cell with two instances is an error" -body {
+    shares nested_twice.sp p n -inside pair
+} -returnCodes error -match glob -result {loss: cell 'pair' has 2 instances (xmod1.xpair, xmod2.xpair) in *, expected one}
+
 tcltest::test group_sums "groups add the shares of their elements" -body {
     set found [loss::partition [file join $cases differential.sp] p n -inside pair -dir $run -name group_sums]
     set sums [loss::group [dict get $found elements] {apply {{element} {
@@ -111,7 +126,7 @@ tcltest::test group_unknown "an element outside the groups is an error" -body {
 proc groupsOf {text cell sections} {
     set result {}
     foreach element [loss::elements $text $cell] {
-        if {[dict get $element kind] in {x r} && [dict get $element model] ne "vco_core"} {
+        if {[dict get $element kind] in {x r} && [dict get $element model] ni {vco_core vco_macro}} {
             lappend result [dict get $element name] [loss::vco_group $sections $element]
         }
     }
@@ -126,16 +141,21 @@ tcltest::test vco_group_schematic "schematic core lines, sections by instance" -
     groupsOf [readText [file join $cells vco_core.spice]] vco_core {}
 } -result {xm1p core_pair xm1n core_pair xc1p rest xc1n rest xccp rest xccn rest xrgp gate_feed xrgn gate_feed xsp0 varactor xsp1 varactor xsp2 varactor xsn0 varactor xsn1 varactor xsn2 varactor}
 
-tcltest::test vco_group_top "top-level blocks by cell, the divider gates by the LO nets, the core left out" -body {
+tcltest::test vco_group_top "coils at the top level and blocks in the macro by cell, the divider gates by the LO nets, the macro and core left out" -body {
     set result [groupsOf [readText [file join $cells vco.spice]] vco {}]
+    lappend result {*}[groupsOf [readText [file join $cells vco_macro.spice]] vco_macro {}]
     set divider [dict create name xdividerp kind x cell "" nets {divider lop divider 0} model sky130_fd_pr__nfet_01v8]
     set supply [dict create name rsupply kind r cell "" nets {supply vdd} model ""]
     lappend result xdividerp [loss::vco_group {} $divider] rsupply [loss::vco_group {} $supply]
-} -result {xbias bias xtank tank_coil xbank band_bank xsourcep source_coil xsourcen source_coil xdac dac xbuffer buffer xdividerp buffer rsupply rest}
+} -result {xtank tank_coil xsourcep source_coil xsourcen source_coil xbias bias xbank band_bank xdac dac xbuffer buffer xdividerp buffer rsupply rest}
 
 tcltest::test vco_group_whole_core "a core instance that was not taken apart is an error" -body {
     loss::vco_group {} [dict create name xcore kind x cell "" nets {outp outn} model vco_core]
 } -returnCodes error -result {loss: instance 'xcore' of vco_core is not taken apart}
+
+tcltest::test vco_group_whole_macro "a macro instance that was not taken apart is an error" -body {
+    loss::vco_group {} [dict create name xmacro kind x cell "" nets {vdd vss lop lon} model vco_macro]
+} -returnCodes error -result {loss: instance 'xmacro' of vco_macro is not taken apart}
 
 # noise parts
 tcltest::test noise_pair "1 kohm and 3 kohm in parallel share the noise 75% to 25%" -body {
@@ -195,7 +215,7 @@ tcltest::test missing_node "a port node that is not in the netlist is an error" 
 
 tcltest::test inside_no_instance "a cell to take apart with no instance is an error" -body {
     shares parallel.sp top 0 -inside pair
-} -returnCodes error -match glob -result {loss: cell 'pair' has no top-level instance in *}
+} -returnCodes error -match glob -result {loss: cell 'pair' has no instance under the top level of *}
 
 tcltest::test inside_undefined "a cell to take apart that is defined nowhere is an error" -body {
     shares undefined_cell.sp p n -inside pair
