@@ -421,38 +421,55 @@ proc ::pin_map::place {macro} {
             }
         }
         set used [lsearch -all -inline -index 0 -exact $shapes $top]
-        set left [tcl::mathfunc::min {*}[lmap s $used {lindex $s 1}]]
-        set bottom [tcl::mathfunc::min {*}[lmap s $used {lindex $s 2}]]
-        set right [tcl::mathfunc::max {*}[lmap s $used {lindex $s 3}]]
-        set upper [tcl::mathfunc::max {*}[lmap s $used {lindex $s 4}]]
-        set x [expr {($left + $right) / 2.0 + $ox}]
-        set y [expr {($bottom + $upper) / 2.0 + $oy}]
 
-        # A pin that reaches an edge is placed where it meets it, since that
-        # is where the integrator connects; any other pin is inside.
-        set edge left
-        set nearest [expr {$left + $ox}]
-        foreach {side distance} [list right [expr {$width - $right - $ox}] \
-            bottom [expr {$bottom + $oy}] top [expr {$height - $upper - $oy}]] {
-            if {$distance < $nearest - 1e-9} {
-                set edge $side
-                set nearest $distance
-            }
+        # A pin whose shapes reach two or more edges (a supply brought out
+        # twice) gets a row for each edge; otherwise one row for the pin
+        set by_edge [dict create]
+        foreach shape $used {
+            dict lappend by_edge [lindex [locate [list $shape] $ox $oy $width $height $slack] 2] $shape
         }
-        if {$nearest <= $slack} {
-            switch $edge {
-                left {set x 0.0}
-                right {set x $width}
-                bottom {set y 0.0}
-                top {set y $height}
-            }
-        } else {
-            set edge inside
+        set groups [list $used]
+        if {[dict size $by_edge] > 1 && ![dict exists $by_edge inside]} {
+            set groups [dict values $by_edge]
         }
-        lappend placed [list $name [dict get $pin direction] [dict get $pin use] $top $x $y $edge \
-            [llength $used] [llength $shapes]]
+        foreach group $groups {
+            lassign [locate $group $ox $oy $width $height $slack] x y edge
+            lappend placed [list $name [dict get $pin direction] [dict get $pin use] $top $x $y $edge \
+                [llength $group] [expr {[llength $groups] > 1 ? 1 : [llength $shapes]}]]
+        }
     }
     return $placed
+}
+
+# Position and edge of a group of shapes: their box's centre, or where
+# they meet the edge of the SIZE box that they reach, since that is where
+# the integrator connects; shapes that reach no edge are inside
+proc ::pin_map::locate {shapes ox oy width height slack} {
+    set left [tcl::mathfunc::min {*}[lmap s $shapes {lindex $s 1}]]
+    set bottom [tcl::mathfunc::min {*}[lmap s $shapes {lindex $s 2}]]
+    set right [tcl::mathfunc::max {*}[lmap s $shapes {lindex $s 3}]]
+    set upper [tcl::mathfunc::max {*}[lmap s $shapes {lindex $s 4}]]
+    set x [expr {($left + $right) / 2.0 + $ox}]
+    set y [expr {($bottom + $upper) / 2.0 + $oy}]
+    set edge left
+    set nearest [expr {$left + $ox}]
+    foreach {side distance} [list right [expr {$width - $right - $ox}] \
+        bottom [expr {$bottom + $oy}] top [expr {$height - $upper - $oy}]] {
+        if {$distance < $nearest - 1e-9} {
+            set edge $side
+            set nearest $distance
+        }
+    }
+    if {$nearest > $slack} {
+        return [list $x $y inside]
+    }
+    switch $edge {
+        left {set x 0.0}
+        right {set x $width}
+        bottom {set y 0.0}
+        top {set y $height}
+    }
+    return [list $x $y $edge]
 }
 
 proc ::pin_map::coordinate {value} {

@@ -427,15 +427,15 @@ foreach dx {-1.0 0 1.0} {
 }
 lassign [pin_rect Xbias/vdd] x0 y0 x1 y1
 set px [expr {($x0 + $x1) / 2.0}]
-vwire metal3 $px $y0 [expr {$vdd_top + 1.5}] 2.0
+vwire metal3 $px $y0 [expr {$vdd_top + 0.8}] 2.0
 foreach dx {-0.5 0.5} {
-    foreach dy {-1.0 0 1.0} {
+    foreach dy {-0.5 0.5} {
         dot via3 [expr {$px + $dx}] [expr {$vdd_top + $dy}]
     }
 }
 
-# Supply pins: vdd on the outer ring at the top edge, vss from the inner
-# ring under the outer one to the bottom edge
+# Supply pins: vdd on the outer ring at the top edge by the buffer, vss
+# from the inner ring under the outer one to the bottom edge by the DAC
 set x [expr {$core_x0 + 33.5}]
 pin vdd metal4 [expr {$x - 2.5}] [expr {$edge_y1 - 1.0}] [expr {$x + 2.5}] $edge_y1
 rect metal3 [expr {$x - 2.5}] $edge_y0 [expr {$x + 2.5}] [expr {$vss_bottom + 2.0}]
@@ -445,6 +445,17 @@ foreach dx {-1.8 -0.9 0 0.9 1.8} {
     }
 }
 pin vss metal3 [expr {$x - 2.5}] $edge_y0 [expr {$x + 2.5}] [expr {$edge_y0 + 1.0}]
+
+# A second vss pin on the top edge takes the buffer's tail current, which
+# would otherwise run round half the ring to the bottom (about 6 mV)
+set x [expr {$buffer_x0 - 9.0}]
+rect metal3 [expr {$x - 2.5}] [expr {$vss_top - 2.0}] [expr {$x + 2.5}] $edge_y1
+foreach dx {-1.8 -0.9 0 0.9 1.8} {
+    foreach dy {-1.0 0 1.0} {
+        dot via3 [expr {$x + $dx}] [expr {$vss_top + $dy}]
+    }
+}
+pin vss metal3 [expr {$x - 2.5}] [expr {$edge_y1 - 1.0}] [expr {$x + 2.5}] $edge_y1
 
 # Coil ports of the tank on the top edge
 foreach net {outp outn} {

@@ -122,6 +122,10 @@ test pin_map-2 "a macro named among several, the others left out" -body {
     variant two_macros [list "END LIBRARY" "${other}END LIBRARY"] demo
 } -match glob -result "*   \* - vdd*Macro demo: 40.000 x 30.000 um*"
 
+test pin_map-3b "a pin brought out on two edges gets a row for each, abutting shapes on one edge one row" -body {
+    rows [pin_map [write_case two_edges "MACRO m\n  SIZE 10 BY 4 ;\n  PIN g\n    PORT\n      LAYER met3 ;\n        RECT 2 0 3 1 ;\n    END\n    PORT\n      LAYER met3 ;\n        RECT 6 3 8 4 ;\n    END\n  END g\n  PIN h\n    PORT\n      LAYER met3 ;\n        RECT 0 1 1 2 ;\n        RECT 0 2 1 3 ;\n    END\n  END h\nEND m\n"]]
+} -result {{Name Direction Use Layer {x (um)} {y (um)} Edge} {g {not set} {not set} met3 2.500 0.000 bottom} {g {not set} {not set} met3 7.000 4.000 top} {h {not set} {not set} met3 0.000 2.000 left}}
+
 test pin_map-3 "no ORIGIN: the shapes are already from the origin" -body {
     rows [pin_map [write_case no_origin "MACRO m\n  SIZE 10 BY 4 ;\n  PIN a\n    PORT\n      LAYER met2 ;\n        RECT 9 1 10 2 ;\n    END\n  END a\nEND m\n"]]
 } -result {{Name Direction Use Layer {x (um)} {y (um)} Edge} {a {not set} {not set} met2 10.000 1.500 right}}
