@@ -290,3 +290,83 @@ that covers it. "Not yet" names the stage that will cover it.
        Every bench prints its CPU per point.
      - The README's CPU table from the CI run; doc/loss.rst gives the CPU
        per point before and after.
+   * - R5-1
+     - The IP was not yet one macro. The tank nets between the blocks were
+       an estimate of 6 fF a side, while 10 fF a side more moves every band
+       down one band step, and the slow corners picked band 1.
+     - serious
+     - vco_macro drawn by layout/vco_macro.tcl from the five block layouts,
+       with the coil ports on its edges, a LEF from Magic, an xschem symbol
+       and a pin map. The tank nets carry 8.25 and 8.23 fF of the
+       assembly's own wiring (budget 10 fF, 0.03 fF apart). With the real
+       wiring 4.87 GHz fell between two bands at ss_hot and at the top of
+       its band at ff_cold, so the tank coil went from 2.25 to 2.265 nH.
+     - signoff/vco_macro.toml (drc, lvs, pex, lef, the macro_lo row and the
+       macro_pin_label fault); every whole-circuit row on the macro's
+       extraction at every corner (signoff/vco.toml).
+   * - R5-2
+     - The chip never runs where the power row measures it: the trim picks
+       current code 0, where the buffer, varactor ladder and bias take
+       about 60% of the 3.96 mW.
+     - serious
+     - Not yet (stage 7): power and block currents from the lo bench's
+       trimmed run at every corner, a smaller ladder and buffer current.
+     - Not yet.
+   * - R5-3
+     - Device voltages are not checked. At code 15 and ff_cold the core
+       pair reaches 1.98 V VGS and 1.97 V VDG, over the kit's 1.95 V.
+     - serious
+     - Not yet (stage 7): a device_voltage row at the trimmed codes and the
+       highest safe code a corner in the datasheet.
+     - Not yet.
+   * - R5-4
+     - The datasheet had the current code's effect on frequency backwards.
+     - minor
+     - The sentence now says what the runs show: at tt on band 3 the
+       frequency reads 4841 MHz at code 0 and 4826 MHz at code 8.
+     - doc/datasheet.rst, Trim.
+   * - R5-5
+     - With the macro as the only cell and a flat extraction, the model's
+       block decks, the loss split, the noise shares and the bias_ramp deck
+       lose their blocks, and band_swap edits a line that no longer exists.
+     - serious
+     - The macro's own extraction is hierarchical (layout/hier_macro.tcl):
+       each block's merged extraction, and the macro's top with the
+       assembly's wiring, found as Magic's flat extraction of the macro less
+       the blocks' own. Wiring into a block's inner nodes goes to vss (about
+       1 fF on each tank net). The model takes its wire capacitances from
+       the macro's top. band_swap patches cells/vco_macro.spice and
+       layout/vco_macro.tcl together and is built by make extracted.
+     - The model row at every corner and band_swap on it; the loss groups
+       add up to the port's own conductance in the negres bench;
+       tests/hier.test.
+   * - R5-6
+     - "Tail off" stopped turning the tail off once the DAC moved into the
+       macro, and nothing failed: the passive loss at ss_hot would have
+       read about -2.2 mS.
+     - serious
+     - The passive runs open the macro's tail pin from the source coils'
+       common point, which keeps its DC through 1 Gohm, and raise an error
+       when the edit finds no Xmacro line, no tail port or a tail that
+       reaches no coil.
+     - negres and startup at every corner; tests/bench.test.
+   * - R5-7
+     - A second mode's current code moves the band.
+     - serious
+     - Deferred with the low-noise mode: it is the same trim run again with
+       its own swing target, band included, capped by the device-voltage
+       row.
+     - Not yet.
+   * - R5-8
+     - Trimming once at 27 C can hide what the per-corner trims of CI show.
+     - serious
+     - Not yet (stage 7): a record that trims each process at 27 C and runs
+       the same codes hot and cold at both supply ends.
+     - Not yet.
+   * - R5-9
+     - Stages 6 and 7 together overrun the CPU budget.
+     - serious
+     - The macro's configuration runs one kicked point a corner. Stage 7
+       takes its power, currents and device voltages from the lo bench's
+       own trimmed run.
+     - The README's CPU record from the CI run.

@@ -317,3 +317,47 @@ were lengthened to 1.55 um (320 ohm), which gives 0.338 V there and
 0.367 V at ff_cold; the resistor's end resistance is most of its value, so
 10% more length gives only 6% more load. The layout's top tap row moved up
 0.075 um with the longer heads.
+
+The first drawing of the macro loaded the tank by 12 fF a side
+---------------------------------------------------------------
+The assembly's own wiring came to 11.26 fF on outp and 11.94 fF on outn
+(layout/hier_macro.tcl on the first drawing), against 10 fF a side and a
+match within 0.5 fF. The metal5 bars to the coil ports crossed both 5 um
+supply rings at the top edge, about 2 fF a side, and the bank's three
+code lines (metal3) and two supply lines (metal2) all left to the right
+under outn's 2.9 um riser, about 0.3 fF a line. The vss ring is now open
+under the bars and vdd's top side is 2 um wide, the risers below the bank
+are 1 um wide, the code lines turn onto metal2, and the bank's supplies
+leave one each way. The tank nets now carry 8.25 and 8.23 fF.
+
+The macro's wiring moved the band plan
+--------------------------------------
+With the drawn wiring in place of the 6 fF estimate the bands fell about
+20 MHz. At ff_cold the chosen band then reached down only to 4838.9 MHz,
+1 MHz inside band_low, and at ss_hot 4.87 GHz fell midway between bands 0
+and 1 (band bench, design runs). The tank coil went from 2.25 to 2.265 nH,
+which moves every band down another 15 MHz: ff_cold locks at 0.6 V on
+band 4, 4823.6 MHz at 1.0 V, and ss_hot locks on band 0 with 4973 MHz at
+0.2 V (design runs).
+
+signoff extract returns our own netlist once a cell has one
+-----------------------------------------------------------
+With `extracted` set for vco_macro, `signoff extract` writes that file back
+instead of Magic's flat extraction, which the hierarchical split needs as
+its input. The flat extraction now comes from a configuration of its own,
+layout/flat_macro.toml, which names no netlist.
+
+The macro's top edge stood above its pins
+-----------------------------------------
+The bias block's via array on vdd's top side reached 0.5 um past the top
+edge, so the LEF's SIZE box stood 0.5 um above every pin on that edge and
+the pin map placed none of them on it. The array is now two rows inside
+the 2 um side.
+
+The buffer's return ran round half the ring
+-------------------------------------------
+With vss brought out at the bottom edge only, by the DAC, the buffer's
+1.2 mA and the bias block's returned along the top, the left side and the
+bottom of the vss ring, about 3 ohm of 5 um metal4, so the buffer's
+ground stood about 6 mV up. A second vss pin on the top edge beside the
+buffer takes its return.

@@ -112,6 +112,22 @@ proc stack {x y from to} {
     }
 }
 
+# A stack of via areas w by h from one metal to another, for supply
+# currents: Magic fills each area with as many cuts as fit
+proc stack_area {x y from to w h} {
+    set levels {metal1 via1 metal2 via2 metal3 via3 metal4 via4 metal5}
+    set first [lsearch $levels $from]
+    set last [lsearch $levels $to]
+    set hw [expr {$w / 2.0}]
+    set hh [expr {$h / 2.0}]
+    for {set index $first} {$index <= $last} {incr index} {
+        set layer [lindex $levels $index]
+        set margin [expr {$index % 2 ? 0 : 0.1}]
+        paint_rect $layer [expr {$x - $hw - $margin}] [expr {$y - $hh - $margin}] \
+            [expr {$x + $hw + $margin}] [expr {$y + $hh + $margin}]
+    }
+}
+
 # A row of cuts along x between two metals, for the ring corners and wide straps
 proc via_row {level x1 x2 y} {
     set size [lindex [dict get $::cut $level] 0]
@@ -258,18 +274,19 @@ pin lon metal3 [expr {-$lo_x - 0.2}] [expr {$edge_y1 - 1.0}] [expr {-$lo_x + 0.2
 
 # Buffer supplies: vdd from the top of its load straight up through the
 # vss ring's opening; vss from its frame's corner up its left side
+# Each drop is an array of cuts: one cut a level is about 11 ohm, 13 mV at
+# the buffer's 1.2 mA.
 set x [pin_x Xbuffer/vdd]
 set y [pin_y Xbuffer/vdd]
-stack $x $y metal1 metal4
-vwire metal4 $x $y $vdd_top 1.0
+stack_area $x $y metal1 metal4 1.6 1.6
+vwire metal4 $x $y $vdd_top 2.0
 
 lassign [pin_rect Xbuffer/vss] x0 y0 x1 y1
-set x [expr {($x0 + $x1) / 2.0}]
-rect metal1 $x0 [expr {$buffer_y0 - 0.6}] $x1 $y1
-stack $x [expr {$buffer_y0 - 0.2}] metal1 metal4
+set foot_y [expr {$buffer_y0 - 0.5}]
 set strap_x [expr {$buffer_x0 - 2.0}]
-hwire metal4 [expr {$buffer_y0 - 0.2}] [expr {$strap_x - 1.0}] [expr {$x + 0.3}] 0.6
-vwire metal4 $strap_x [expr {$buffer_y0 - 0.5}] $vss_top 2.0
+rect metal1 [expr {$strap_x + 0.5}] [expr {$foot_y - 0.7}] $x1 $y1
+stack_area [expr {($strap_x + 0.5 + $x1) / 2.0}] $foot_y metal1 metal4 [expr {$x1 - $strap_x - 0.9}] 1.0
+vwire metal4 $strap_x [expr {$foot_y - 0.6}] $vss_top 2.0
 
 # Source coil ports, straight down on metal5 over the DAC to the bottom
 # edge. Both bars start at the higher of the two pins, so they are equal.
@@ -422,9 +439,7 @@ pin iref metal5 $edge_x0 [expr {$py - 0.8}] [expr {$edge_x0 + 1.0}] [expr {$py +
 lassign [pin_rect Xbias/vss] x0 y0 x1 y1
 set py [expr {($y0 + $y1) / 2.0}]
 hwire metal3 $py [expr {$vss_left - 1.5}] $x1 1.0
-foreach dx {-1.0 0 1.0} {
-    dot via3 [expr {$vss_left + $dx}] $py
-}
+stack_area $vss_left $py metal3 metal4 2.4 0.8
 lassign [pin_rect Xbias/vdd] x0 y0 x1 y1
 set px [expr {($x0 + $x1) / 2.0}]
 vwire metal3 $px $y0 [expr {$vdd_top + 0.8}] 2.0
