@@ -9,7 +9,7 @@ all: check model
 
 # configurations and locked limits read cleanly
 check:
-	for config in $(CONFIGS); do signoff validate $$config || exit 1; done
+	for config in $(CONFIGS) layout/flat_macro.toml; do signoff validate $$config || exit 1; done
 
 unit:
 	tclsh tests/trim.test
