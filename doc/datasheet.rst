@@ -50,6 +50,53 @@ Pins
      - output
      - Differential LO to the divider's input gates
      - see lo_swing under Results
+   * - outp, outn
+     - inout
+     - Tank coil ports: the coil goes across them, its centre tap to vdd
+     - 2 x 2.265 nH, Q = 10 as designed
+   * - srcp, srcn, tail
+     - inout
+     - Source coil ports: one coil from srcp and one from srcn to a common
+       point, which goes back into tail
+     - 7 nH each, Q = 10 as designed
+
+Macro
+-----
+
+vco_macro is one drawn top level, 226.895 by 281.235 um (63,811 um2), with
+every pin on metal at its edge. The tank coil's ports are on the top edge
+and the source coils' ports and tail on the bottom edge, so each coil sits
+against the edge it connects to. An integrator takes these views:
+
+.. list-table::
+   :header-rows: 1
+
+   * - View
+     - File
+     - Made by
+   * - Layout with pins
+     - build/layout/vco_macro.gds
+     - `make layout` (layout/vco_macro.tcl reads the five block layouts)
+   * - LEF abstract
+     - build/lef/vco_macro.lef
+     - Magic, in the same run (pins and one obstruction a layer)
+   * - SPICE netlist
+     - cells/vco_macro.spice, and our extraction
+       build/extracted/vco_macro.hier.spice
+     - by hand; `make extracted`
+   * - Schematic symbol
+     - cells/vco_macro.sym
+     - by hand, for xschem
+   * - Model
+     - model/vco_tank.va
+     - by hand, for OpenVAF; its parameters come from block simulations
+       (make model)
+
+The pins, as the LEF places them (x and y from the lower-left corner; vss
+comes out on the bottom edge by the DAC and on the top edge by the
+buffer):
+
+.. include:: vco_macro_pins.rst
 
 Operating conditions
 --------------------
@@ -104,9 +151,15 @@ both sides of lock.
 
 The current code sets the swing. The trim takes the lowest code whose tank
 swing reaches 0.6 V at both ends of the trimmed band's 4.84 to 4.90 GHz
-window, so the macro draws no more current than the swing needs. A lower
-code also moves the bands down in frequency, so the band is chosen again at
-the trimmed code (see the example under Trim procedure).
+window, so the macro draws no more current than the swing needs. The code
+moves the bands too, by up to about a band step: on the macro at tt, band 3
+and 0.6 V the frequency reads 4803 MHz at code 0, 4811 MHz at code 4,
+4787 MHz at code 8 and 4742 MHz at code 15 (one kicked point a code,
+benches/vco_macro_lo.sp with the code pins changed, extracted layout). The
+frequency first rises with the code, as the larger swing lowers the
+varactors' mean capacitance, and then falls as the core's own capacitance
+grows with its current. So the band is chosen again at the trimmed code
+(see the example under Trim procedure).
 
 After a supply step the macro starts without help. The bias block has its
 own start-up circuits, and the tank reaches 90% of its final swing within
@@ -126,8 +179,9 @@ codes to program. It runs these steps:
    0.6 V is chosen. A tie goes to the lower band code.
 2. Current. On the chosen band each code is tried at its own window, the
    tune voltages for 4.84 and 4.90 GHz as estimated for that code, and the
-   lower of the two swings counts. Code 8 is tried first, then its neighbour
-   on the side it points to, then bisection. The lowest code that reaches
+   lower of the two swings counts. Code 0, the DAC's floor, is tried first,
+   since the trim lands there at every corner and mismatch sample; where it
+   fails, code 1 and then bisection follow. The lowest code that reaches
    0.6 V is taken.
 3. Band again at the trimmed code. The chosen band is measured at 0.6 V to
    find how far the code moved it, and so is the neighbour that the move
@@ -481,6 +535,117 @@ trim's search for the lowest code that gives 0.6 V assumes. The buffer's
 block's 95 to 125 uA keeps the code-8 tail inside the power row and leaves
 the current trim room for the core's spread.
 
+Macro wiring
+------------
+
+The assembly's own wiring is the macro's flat extraction less the five
+blocks' own extractions, net by net (layout/hier_macro.tcl in `make
+extracted`, capacitance only, CI run). The tank nets are held to 10 fF a
+side beyond the blocks' own wiring, equal within 0.5 fF, because each
+10 fF a side moves every band down about one band step.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Wiring (fF)
+     - Of it, into the blocks' inner nodes (fF)
+     - Budget
+   * - outp
+     - 8.27
+     - 0.96
+     - 10 fF or less, equal a side within 0.5 fF
+   * - outn
+     - 8.24
+     - 0.86
+     - (0.03 fF apart)
+   * - srcp
+     - 15.34
+     - 0.32
+     - equal a side
+   * - srcn
+     - 15.17
+     - 0.24
+     - (0.18 fF apart, from vbias's crossing under srcp)
+   * - tail
+     - 8.55
+     - 0
+     -
+   * - vtune
+     - 3.89
+     - 0
+     -
+   * - vbias, vbn, vbuf
+     - 20.28, 13.40, 25.27
+     - 1.88, 0.80, 0.06
+     - kept off the tank nets
+   * - vvar0, vvar1, vvar2
+     - 10.96, 13.44, 12.93
+     - 0.92, 0.63, 0.91
+     -
+   * - band0, band1, band2
+     - 10.29, 12.81, 9.84
+     - 0.01, 0.01, 0.31
+     -
+   * - cur0 to cur3
+     - 3.36 to 3.73
+     - 0
+     -
+   * - lop, lon
+     - 2.76, 2.67
+     - 0
+     -
+
+The capacitance from a top net into a block's inner nodes can't be written
+in a hierarchical netlist, so our extraction puts it to vss. The tank nets
+cross nothing but their own bank bars, the buffer under their metal5 bars
+and vdd's 2 um top side; the bank's code lines pass under the 1 um risers
+below the bank on metal2.
+
+The supply rings are metal4, 5 um wide, with vdd's top side 2 um wide
+where the tank's bars cross it. Extraction is capacitance only, so the
+drops are worked by hand from the kit's sheet resistances (metal3 and
+metal4 0.047 ohm a square, via2 and via3 3.41 ohm and via1 4.5 ohm a cut)
+for each block's path to its nearest supply pin, at the currents of code
+15 at tt (6.6 mA in all) and scaled to 8 mA:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Path
+     - Resistance
+     - Current, code 15
+     - Drop
+     - Drop at 8 mA in all
+   * - DAC (tail) to the bottom vss pin
+     - 0.40 ohm
+     - 4.62 mA
+     - 1.8 mV
+     - 2.2 mV
+   * - buffer to the top vss pin
+     - 2.1 ohm
+     - 1.2 mA
+     - 2.5 mV
+     - 3.0 mV
+   * - bias block to the vss pins
+     - 1.8 ohm
+     - 0.75 mA
+     - 1.4 mV
+     - 1.6 mV
+   * - top vdd pin to the buffer
+     - 1.6 ohm
+     - 1.2 mA
+     - 1.9 mV
+     - 2.3 mV
+   * - top vdd pin to the bias block
+     - 3.5 ohm
+     - 0.75 mA
+     - 2.6 mV
+     - 3.2 mV
+
+Every drop stays under the 10 mV budget. The tail current itself comes in
+through the tank coil's centre tap outside the macro, not through vdd.
+
 The model against the transistors
 ---------------------------------
 
@@ -555,10 +720,20 @@ Layout
 ------
 
 Each block is drawn by a short Magic Tcl script on the kit's device
-generators (layout/BLOCK.tcl), passes DRC and LVS in its own configuration
-(vco_core's DRC apart, a tool item below) and goes into the whole circuit
-from its capacitance-only extraction. The pictures come from
-`make layout-png`.
+generators (layout/BLOCK.tcl) and passes DRC and LVS in its own
+configuration (vco_core's DRC apart, a tool item below). The macro's script
+places the five block layouts by their own bounding boxes and pin
+positions and wires them with straight segments. The macro passes DRC (the
+same tool item apart), LVS and the LEF check in signoff/vco_macro.toml,
+and goes into the whole circuit from its capacitance-only extraction. The
+pictures come from `make layout-png`.
+
+.. figure:: vco_macro_layout.png
+
+   vco_macro: the core in the middle on the axis, the band bank above it
+   against its drains, the buffer above the bank under the tank's metal5
+   bars to the coil ports, the DAC under the core and the bias block on
+   its side to the left, inside the vdd (outer) and vss rings.
 
 .. figure:: vco_core_layout.png
 
@@ -611,10 +786,10 @@ These items are still open:
 - Halving a frequency point's step moves it by up to 0.025% and doubling
   its length by up to 0.057%, against an aim of 0.02% (doc/accuracy.rst).
 - Magic's DRC rule licon.16 flags every finger of the kit's varactor in
-  vco_core as an uncontacted tap. This is a tool item: the KLayout deck
-  passes, and the project's own tap check (`make taps`) finds every tap
-  contacted.
+  vco_core, and the same 180 fingers in vco_macro, as an uncontacted tap.
+  This is a tool item: the KLayout deck passes, and the project's own tap
+  check (`make taps`) finds every tap of vco_core and vco_macro contacted.
 
-The macro's top-level assembly is the next stage of the architecture; until
-it is drawn, the five drawn blocks join in the netlist of the whole
-circuit.
+The operating point comes next: the power and each block's current at the
+trimmed codes, the device voltages, and what one trim at 27 C holds over
+temperature.

@@ -9,12 +9,15 @@ set auto_path [linsert $auto_path 0 [file join $root trim]]
 set loaded [expr {![catch {package require -exact vco_trim 1.0} loadMessage]}]
 
 # The mock chips below step 80 MHz a band from near 5.13 GHz, so the search
-# predicts from that nominal instead of the product's own
+# predicts from that nominal instead of the product's own. Their current
+# steps start at code 1, as the product's did before it started at the
+# DAC's floor (trim-search-floor).
 set productSettings {}
 if {$loaded} {
     set productSettings $::trim::settings
     dict set ::trim::settings nominal_band0 5.17e9
     dict set ::trim::settings nominal_band_step 85e6
+    dict set ::trim::settings nominal_current 1
 }
 
 # Cases that fail today and stay in, by name with the reason
@@ -192,7 +195,7 @@ case trim-setting-3 {nominal chip and search settings of the product} -body {
     lmap name {nominal_band0 nominal_band_step nominal_code_step nominal_current tune_resolution window_move} {
         dict get $productSettings $name
     }
-} -match near -result {5.06e9 54e6 7e6 1 1e-4 0.02}
+} -match near -result {4.94e9 50e6 7e6 0 1e-4 0.02}
 
 case trim-setting-2 {unknown constant} -body {
     ::trim::setting gain
@@ -376,6 +379,16 @@ case trim-search-4b {band step at the start code again asks nothing} -setup {
 } -body {
     lrange [dict get [::trim::search {chip 5.12875e9 7e6 0.27}] steps] end-1 end
 } -match glob -result {{band at current 8: band 3 moved +0.0 MHz, band 3 holds, 0 points} {window of band 3: 0.756 to 0.564 V, code 8 kept *, 0 points}}
+
+case trim-search-floor {the product's current step starts at the floor: the typical chip passes code 0 at once, in 2 points fewer} -setup {
+    dict set ::trim::settings nominal_current [dict get $productSettings nominal_current]
+} -cleanup {
+    dict set ::trim::settings nominal_current 1
+} -body {
+    set result [::trim::search $typical]
+    list {*}[dict values [dict remove $result steps measured]] \
+        [string match "current on band 3: codes 0 at 0.577 to 0.385 V pass, code 0 *, 2 points" [lindex [dict get $result steps] 1]]
+} -match near -result {3 0 0.5768 0.3848 9 4 1}
 
 case trim-search-5 {current moves up and the band holds} -setup {
     set asked {}

@@ -19,10 +19,10 @@ namespace eval ::trim {
         vtune_max 1.8 \
         same_point 1e-6 \
         tie 1e-9 \
-        nominal_band0 5.06e9 \
-        nominal_band_step 54e6 \
+        nominal_band0 4.94e9 \
+        nominal_band_step 50e6 \
         nominal_code_step 7e6 \
-        nominal_current 1 \
+        nominal_current 0 \
         tune_resolution 1e-4 \
         window_move 0.02 \
         walk_beyond 0.15 \

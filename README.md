@@ -1,9 +1,19 @@
 # Hybrid balanced LC VCO, 4.87 GHz, SKY130
 
-A 4.87 GHz LC VCO hard macro on sky130A for the LO of a 2.4 GHz radio. The
-buffer drives a divide-by-two outside the macro. It runs from a 1.2 V LDO
-(1.14 to 1.26 V) over -40 to 125 C, with a 3-bit band code and a 4-bit
-current code that a tester trims for each chip.
+vco_macro is a 4.87 GHz LC VCO hard macro on sky130A for the LO of a
+2.4 GHz radio, 226.9 by 281.2 um (0.064 mm2) without its coils. Its buffer
+drives a divide-by-two outside the macro. It runs from a 1.2 V LDO (1.14 to
+1.26 V) over -40 to 125 C, with a 3-bit band code and a 4-bit current code
+that a tester trims for each chip. The tank coil and the two source coils
+sit outside the macro on its top and bottom edges; the kit has no inductor,
+so they are lumped models here (Q = 10).
+
+An integrator takes four views: the GDS with its pins (make layout writes
+build/layout/vco_macro.gds), the LEF abstract (build/lef/vco_macro.lef,
+written by Magic from the same run), the SPICE netlist (cells/vco_macro.spice,
+and our extraction build/extracted/vco_macro.hier.spice) with the xschem
+symbol cells/vco_macro.sym, and the Verilog-A model of the tank
+(model/vco_tank.va). The pin map is in the datasheet.
 
 The core is a hybrid balanced VCO: two common-gate Colpitts halves whose
 sources return through inductor current sources to a common tail, with each
@@ -16,18 +26,22 @@ Sub-1V Supply Voltage Operation" (M.-Y. Jeon and K.-T. Kim, Section II).
 ```
                  vdd
                   |
-          tank_coil (2 x 2.25 nH, centre tap at vdd, Q = 10)
+          tank_coil (2 x 2.265 nH, centre tap at vdd, Q = 10)     outside
            |                      |
+ ========= outp ================= outn ======== top edge (coil ports) =======
+           |                      |                       lop, lon, vdd, vss
    outp ---+---- band_bank -------+--- outn      band0..2
            |                      |
            +------ vco_core ------+               vtune, vbias, vvar0..2
            |   M1, M2 (lvt), C1,  |
            |   C2 + varactors, Cc |
          srcp                   srcn
-           |                      |
-      source_coil (7 nH)     source_coil
-           +---------+------------+
-                     | tail
+ ========= srcp ================= srcn ====== tail ==== bottom edge ==========
+           |                      |             |                  cur0..3, vss
+      source_coil (7 nH)     source_coil        |                  outside
+           +---------+------------+             |
+                     +--------------------------+
+                                   tail (back into the macro)
                 current_dac  (6 + code) x 0.22 mA  cur0..3, vbn
                      |
                     vss
@@ -35,6 +49,12 @@ Sub-1V Supply Voltage Operation" (M.-Y. Jeon and K.-T. Kim, Section II).
    outp, outn -> lo_buffer -> lop, lon -> divider input
    iref (20 uA) -> bias -> vbias, vbn, vbuf, vvar0..2
 ```
+
+Inside the macro the core sits on the vertical axis with the band bank
+against its drains and the buffer above the bank, tapping the tank
+symmetrically; the DAC is under the tail and the bias block lies on its side
+to the left. vdd and vss run as rings, vss open under the tank's ports
+(doc/vco_macro_layout.png).
 
 ## Results
 
@@ -108,7 +128,8 @@ picture a block.
 
 | Block | File | Ports | Drawn | Own configuration |
 |---|---|---|---|---|
-| vco | cells/vco.spice | vdd vss iref vtune band0 band1 band2 cur0 cur1 cur2 cur3 lop lon | no (top level); the drawn blocks join in its netlist until the top-level assembly | signoff/vco.toml |
+| vco | cells/vco.spice | vdd vss iref vtune band0 band1 band2 cur0 cur1 cur2 cur3 lop lon | never: the macro and its three lumped coils, for the benches | signoff/vco.toml |
+| vco_macro | cells/vco_macro.spice | vdd vss iref vtune band0 band1 band2 cur0 cur1 cur2 cur3 lop lon outp outn srcp srcn tail | layout/vco_macro.tcl, from the five block layouts | signoff/vco_macro.toml |
 | vco_core | cells/vco_core.spice | outp outn srcp srcn vtune vbias vvar0 vvar1 vvar2 vss | layout/vco_core.tcl | signoff/vco_core.toml |
 | band_bank | cells/band_bank.spice | outp outn band0 band1 band2 vdd vss | layout/band_bank.tcl | signoff/band_bank.toml |
 | current_dac | cells/current_dac.spice | tail vbn cur0 cur1 cur2 cur3 vdd vss | layout/current_dac.tcl | signoff/current_dac.toml |
@@ -128,15 +149,21 @@ code with their own unit tests.
 
 On a fresh machine with the tools below in place, `.ci/run` installs what
 the flow needs from Debian (tcl, tcllib, make, patch, rsync) and checks that
-ngspice, magic, netgen, klayout's Python module and `signoff` are present.
-Then:
+ngspice, magic, netgen, openvaf, xschem, klayout's Python module and
+`signoff` are present. Then:
 
     make test     # unit tests, layouts, extraction, then signoff run on every configuration in signoff/
     make run      # the LO bench at typical: LO swing and lock voltage
 
 `make layout` builds the five drawn blocks in build/layout from their Magic
-scripts (layout/BLOCK.tcl), `make extracted` extracts them for the whole
-circuit, and `make layout-png` draws doc/BLOCK_layout.png for each.
+scripts (layout/BLOCK.tcl) and then the macro with its LEF
+(layout/vco_macro.tcl, build/lef/vco_macro.lef). `make extracted` extracts
+each block with its fingers merged, and the macro hierarchically: Magic's
+flat extraction (layout/flat_macro.toml) less the blocks' own gives the
+top's wiring (layout/hier_macro.tcl, which prints it net by net). `make
+pin-map` writes the datasheet's pin map from the LEF (layout/pin_map.tcl,
+doc/vco_macro_pins.rst, which signoff checks against a fresh one), and
+`make layout-png` draws doc/BLOCK_layout.png for each block and the macro.
 `make model` compiles the Verilog-A model (model/vco_tank.va) with OpenVAF.
 `make accuracy` runs the step and length check of the frequency points
 (doc/accuracy.rst), `make model-ac` the model's small-signal comparison
@@ -153,6 +180,7 @@ gnuplot-nox when it is missing. These five run outside CI.
 - KLayout's Python module ($PYTHON_EXE) for the layout pictures and the tap
   check
 - tclsh 8.6 with tcllib (tcltest)
+- xschem, which netlists the macro's symbol in its unit test
 - `signoff`, the sign-off command that judges the benches against the
   specification's limits. Its last line is the verdict, and only
   SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
