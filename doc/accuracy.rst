@@ -1,6 +1,11 @@
 Frequency accuracy of the kicked-tank points
 ============================================
 
+The runs on this page were made on the five blocks before they were drawn
+into one macro, with the tank's wiring between them estimated at 6 fF a
+side and a 2.25 nH tank coil. They have not been run again on the macro,
+whose points keep the same step and length.
+
 Every frequency point of the benches starts from a tank kicked with 100 ps
 of 1 mA, runs 50 ns at a fixed 7 ps step (trapezoidal integration), and
 takes the mean period of the last ten rising zero crossings of

@@ -138,16 +138,15 @@ ff_cold  ff       1.26 V  -40 C        low
 Operation
 ---------
 
-In the curves run of `make plots` (tt, 1.2 V, 27 C, current code 8, every
-block extracted) the eight bands step down by 51.4 MHz each on average at
-0.6 V tune, from 4989.4 MHz for band 0 to 4629.8 MHz for band 7. Each band
-tunes over 215 (band 7) to 250 MHz (band 0) between 0.2 and 1.0 V, and
-bands 1 to 4 all reach 4.87 GHz. At the trimmed current code the bands sit
-higher, by about 20 to 25 MHz at tt, and by more at ff_cold, where the
-swing is largest, so the trim picks band 1 at ss_hot and ss_cold, band 3
-at tt and band 5 at ff_cold (CI vco). The trim picks the band whose
-4.87 GHz point lies nearest 0.6 V, which leaves the loop tune range on
-both sides of lock.
+In the curves run of `make plots` (tt, 1.2 V, 27 C, current code 8, the
+macro's extraction) the eight bands step down by 50.3 MHz each on average
+at 0.6 V tune, from 4942.3 MHz for band 0 to 4590.1 MHz for band 7. Each
+band tunes over 207 (band 7) to 240 MHz (band 0) between 0.2 and 1.0 V,
+and bands 0 to 3 all reach 4.87 GHz. At the trimmed current code the bands
+sit higher, by about 25 MHz at tt, so the trim picks band 0 at ss_hot,
+band 1 at ss_cold, band 2 at tt and band 4 at ff_cold (CI vco). The trim
+picks the band whose 4.87 GHz point lies nearest 0.6 V, which leaves the
+loop tune range on both sides of lock.
 
 The current code sets the swing. The trim takes the lowest code whose tank
 swing reaches 0.6 V at both ends of the trimmed band's 4.84 to 4.90 GHz
@@ -277,28 +276,28 @@ frequency from a table of ``band -> {{vtune frequency} ...}``.
 ``::trim::setting name`` reads a constant of the procedure (target,
 window_low, window_high, centre, swing and so on).
 
-A search takes 11 to 18 points on the mock chips of the unit tests
-(tests/trim.test, `make unit`). On the whole circuit it took 15 to 19
-points in the band benches at the four corners (CI vco), 16 points in the
-lo_wave run and 13 in the startup_wave run of `make plots` at tt.
+A search takes 9 to 18 points on the mock chips of the unit tests
+(tests/trim.test, `make unit`). On the macro it took 13 points in the
+lo_wave and startup_wave runs of `make plots` at tt; the points a bench
+took in CI are in the README's CPU record.
 
-As an example, these are the steps of the lo_wave run (tt, 1.2 V, every
-block extracted). At code 8 band 2 locks at 0.629 V, nearer 0.6 V than
-band 3 (0.459 V). Code 0 already gives 0.911 V of swing. At code 0 band 2
-has moved up by 24.2 MHz, which puts its lock at 0.712 V and band 3's at
-0.498 V, so band 3 replaces band 2, and the current is tried again on
-band 3:
+As an example, these are the steps of the lo_wave run (tt, 1.2 V, the
+macro's extraction). At code 8 band 1 locks at 0.665 V, nearer 0.6 V than
+band 2 (0.477 V). Code 0 already gives 0.902 V of swing. At code 0 band 1
+has moved up by 27.1 MHz, which puts its lock at 0.765 V and band 2's at
+0.541 V, so band 2 replaces band 1, and the current is tried again on
+band 2:
 
 .. code-block:: text
 
-   band at current 8: predicted bands 3 4, bracketing bands 2 3 over 0.2 to 1.0 V, band 2 locks at 0.629 V (band 3 at 0.459 V), window 0.735 to 0.531 V, 7 points
-   current on band 2: codes 1 at 0.566 to 0.376 V pass, 0 at 0.841 to 0.627 V pass, code 0 (0.911 V), 4 points
-   band at current 0: band 2 moved +24.2 MHz, band 3 locks at 0.498 V (band 2 at 0.712 V), band 3 replaces band 2, 3 points
-   current on band 3: codes 0 at 0.606 to 0.392 V pass, code 0 (0.853 V), 2 points
-   window of band 3: 0.606 to 0.392 V, code 0 kept (0.853 V), 0 points
+   band at current 8: predicted bands 1 2, bracketing bands 1 2 over 0.2 to 1.0 V, band 1 locks at 0.665 V (band 2 at 0.477 V), window 0.774 to 0.561 V, 6 points
+   current on band 1: codes 0 at 0.574 to 0.381 V pass, code 0 (0.902 V), 2 points
+   band at current 0: band 1 moved +27.1 MHz, band 2 locks at 0.541 V (band 1 at 0.765 V), band 2 replaces band 1, 3 points
+   current on band 2: codes 0 at 0.667 to 0.432 V pass, code 0 (0.881 V), 2 points
+   window of band 2: 0.667 to 0.432 V, code 0 kept (0.881 V), 0 points
 
-The chip is programmed with band 3 and current code 0, and the loop locks
-between 0.392 V (4.90 GHz) and 0.606 V (4.84 GHz), at 0.504 V for
+The chip is programmed with band 2 and current code 0, and the loop locks
+between 0.432 V (4.90 GHz) and 0.667 V (4.84 GHz), at LOCK_TT V for
 4.87 GHz (lo_lock in CI vco at tt).
 
 Results

@@ -297,8 +297,9 @@ that covers it. "Not yet" names the stage that will cover it.
      - serious
      - vco_macro drawn by layout/vco_macro.tcl from the five block layouts,
        with the coil ports on its edges, a LEF from Magic, an xschem symbol
-       and a pin map. The tank nets carry 8.25 and 8.23 fF of the
-       assembly's own wiring (budget 10 fF, 0.03 fF apart). With the real
+       and a pin map. The tank nets carry 8.27 and 8.24 fF of the
+       assembly's own wiring (budget 10 fF, 0.03 fF apart; make extracted
+       in the CI run). With the real
        wiring 4.87 GHz fell between two bands at ss_hot and at the top of
        its band at ff_cold, so the tank coil went from 2.25 to 2.265 nH.
      - signoff/vco_macro.toml (drc, lvs, pex, lef, the macro_lo row and the

@@ -328,7 +328,7 @@ code lines (metal3) and two supply lines (metal2) all left to the right
 under outn's 2.9 um riser, about 0.3 fF a line. The vss ring is now open
 under the bars and vdd's top side is 2 um wide, the risers below the bank
 are 1 um wide, the code lines turn onto metal2, and the bank's supplies
-leave one each way. The tank nets now carry 8.25 and 8.23 fF.
+leave one each way. The tank nets now carry 8.27 and 8.24 fF (CI run).
 
 The macro's wiring moved the band plan
 --------------------------------------

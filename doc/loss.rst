@@ -102,6 +102,55 @@ model's non-reciprocal capacitances and have not checked it further.
 With these losses the core's gross conductance of 3.32 mS at code 8 gives
 negres_margin_mid of 3.10 at ss_hot (band 7) against 2.30 before.
 
+On the macro
+~~~~~~~~~~~~
+
+With the blocks drawn into one macro the tank coil is 2.265 nH (doc/failures.rst),
+and the tail is turned off by opening the macro's tail pin from the source
+coils' common point, which keeps its DC through 1 Gohm. Before the macro
+the DAC's mirror gates went to ground instead; on the same netlist that
+method read the passive loss at band 0 about 3 uS lower (0.2531 against
+0.2562 mS, a design run), because the DAC still leaked about 9 nA into the
+sources. The final CI run of the negres bench at ss_hot, on the macro's
+extraction:
+
+.. list-table:: Loss across the drains on the macro, mS, 4.87 GHz, tail off, 0.6 V, ss_hot
+   :header-rows: 1
+
+   * - Block
+     - Band 0
+     - Band 7
+   * - Tank coil
+     - 0.714
+     - 0.714
+   * - Band bank
+     - 0.011
+     - 0.114
+   * - Varactor sections
+     - 0.148
+     - 0.148
+   * - Gate feeds
+     - 0.016
+     - 0.016
+   * - LO buffer
+     - 0.013
+     - 0.013
+   * - Source coils
+     - 0.046
+     - 0.046
+   * - Rest
+     - 0.015
+     - 0.014
+   * - Total
+     - 0.964
+     - 1.065
+   * - Loaded Q
+     - 7.41
+     - 6.70
+
+The core's gross conductance of 3.38 mS at code 8 gives negres_margin_mid
+of 3.17 at band 7.
+
 Contacts on the bank's RF path
 ------------------------------
 

@@ -1,6 +1,11 @@
 Why the model read high
 =======================
 
+The runs on this page were made on the five blocks before they were drawn
+into one macro, with the tank's wiring between them estimated at 6 fF a
+side. They have not been run again on the macro; the model row itself is
+run on the macro in CI (README).
+
 Until stage 5 the Verilog-A model read 0.66 to 0.96% above the transistors
 at 0.6 V tune and current code 8, at every band and corner, and the error
 fell from band 0 to band 7. The model_ac bench (benches/model_ac.tcl,
