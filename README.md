@@ -58,71 +58,83 @@ to the left. vdd and vss run as rings, vss open under the tank's ports
 
 ## Results
 
-The datasheet (doc/datasheet.rst) is written for the radio's designers: pins,
-operating conditions, the trim procedure, results with their runs, and
-plots. doc/records.rst holds the long records on the Verilog-A model, and
-doc/loss.rst the tank's loss and noise split by block.
+The datasheet (doc/datasheet.rst) is written for the radio's designers: pins
+and the macro's pin map, operating conditions, the trim procedure, results
+with their runs, the macro's wiring, and plots. doc/records.rst holds the
+long records on the Verilog-A model, and doc/loss.rst the tank's loss and
+noise split by block.
 
-Figures from `signoff run` of CI (.ci/run on a clean clone). In the whole
-circuit (signoff/vco.toml) all five blocks (vco_core, band_bank,
-current_dac, lo_buffer and bias) are their layouts, extracted with
-capacitance only, so signoff judges every row on the extracted layout. The
-tank and source coils are lumped models outside the drawn macro, as the kit
-has no inductor. Each trimmed bench runs the trim search itself at its own
-corner and sample. The Source column says what each figure comes from.
+Figures from `signoff run` of CI (.ci/run on a clean clone). The whole
+circuit (signoff/vco.toml) is the drawn macro, extracted with capacitance
+only: each of its five blocks as extracted with its fingers merged, and the
+macro's top with the assembly's own wiring (make extracted), so signoff
+judges every row on the extracted layout. The tank and source coils are
+lumped models outside the macro, as the kit has no inductor. Each trimmed
+bench runs the trim search itself at its own corner and sample. The Source
+column says what each figure comes from.
 
 | Row | Limit | Worst | Where | Range over corners | Status | Source |
 |---|---|---|---|---|---|---|
-| band_low, chosen band's lowest frequency | 4840 MHz max | 4819.9 MHz | ff_cold | 4757.8 to 4819.9 | met | extracted layout |
-| band_high, chosen band's highest frequency | 4900 MHz min | 4950.1 MHz | ss_hot | 4950.1 to 5001.1 | met | extracted layout |
-| startup, 90% of the settled swing after a supply step at 1.14 V | 100 ns max | 60.0 ns | ss_hot | 41.0 to 60.0 | met | extracted layout |
-| swing, tank, trimmed code, ss_hot | 0.6 V min | 0.736 V | ss_hot | | met | extracted layout |
-| swing_mismatch, 8 fixed-seed samples | 0.6 V min | 0.652 V | ss_hot sample 4 | 0.652 to 0.794 | met | extracted layout |
-| pushing, 1.14 to 1.26 V | 200 MHz/V max | 89.1 MHz/V | ss_cold | 39.2 to 89.1 | met | extracted layout |
-| power, code 8, whole macro from the supply | 7 mW max | 6.23 mW | tt | | met | extracted layout |
-| lo_swing, LO at the divider gates | 0.3 V min | 0.439 V | ff_cold | 0.439 to 0.487 | met | extracted layout |
-| lo_lock, tune voltage at 4.87 GHz | 0.4 to 0.8 V | 0.504 V | tt | | met | extracted layout |
-| model, Verilog-A model against transistors, every band code at 0.6 V | 1% max | 0.383% | ss_cold | 0.312 to 0.383 | met (model low; aim 0.3% pending) | model against extracted layout |
-| phase_noise (stretch), estimate from .noise | -110 dBc/Hz max | -108.5 dBc/Hz | ss_hot | -111.5 to -108.5 | missed at ss_hot, stretch | extracted layout, estimate |
-| negres_margin_mid, code 8, 0.6 V | 3 min | 3.10 | ss_hot | 3.10 to 4.91 | met | extracted layout |
-| negres_margin_low, code 0, worst tune | 1.5 min | 2.37 | ss_hot | 2.37 to 3.41 | met | extracted layout |
-| startup_growth_ratio, envelope growth over negres | 0.67 to 1.5 | 0.948 | ss_hot | 0.948 to 1.005 | met | extracted layout |
+| band_low, chosen band's lowest frequency | 4840 MHz max | 4823.6 MHz | ff_cold | 4755.5 to 4823.6 | met | extracted macro |
+| band_high, chosen band's highest frequency | 4900 MHz min | 4949.0 MHz | ss_cold | 4949.0 to 4987.4 | met | extracted macro |
+| startup, 90% of the settled swing after a supply step at 1.14 V | 100 ns max | 59.1 ns | ss_cold | 40.8 to 59.1 | met | extracted macro |
+| swing, tank, trimmed code, ss_hot | 0.6 V min | 0.776 V | ss_hot | | met | extracted macro |
+| swing_mismatch, 8 fixed-seed samples | 0.6 V min | 0.688 V | ss_hot sample 4 | 0.688 to 0.830 | met | extracted macro |
+| pushing, 1.14 to 1.26 V | 200 MHz/V max | 87.4 MHz/V | ss_cold | 40.5 to 87.4 | met | extracted macro |
+| power, code 8, whole macro from the supply | 7 mW max | 6.24 mW | tt | | met | extracted macro |
+| lo_swing, LO at the divider gates | 0.3 V min | 0.438 V | ff_cold | 0.438 to 0.483 | met | extracted macro |
+| lo_lock, tune voltage at 4.87 GHz | 0.4 to 0.8 V | 0.544 V | tt | | met | extracted macro |
+| model, Verilog-A model against transistors, every band code at 0.6 V | 1% max | 0.371% | ss_cold | 0.303 to 0.371 | met (model low; aim 0.3% pending) | model against extracted macro |
+| phase_noise (stretch), estimate from .noise | -110 dBc/Hz max | -108.8 dBc/Hz | ss_hot | -111.4 to -108.8 | missed at ss_hot, stretch | extracted macro, estimate |
+| negres_margin_mid, code 8, 0.6 V | 3 min | 3.17 | ss_hot | 3.17 to 5.00 | met | extracted macro |
+| negres_margin_low, code 0, worst tune | 1.5 min | 2.42 | ss_hot | 2.42 to 3.49 | met | extracted macro |
+| startup_growth_ratio, envelope growth over negres | 0.67 to 1.5 | 0.961 | tt | 0.961 to 1.007 | met | extracted macro |
+| macro_lo (vco_macro alone), LO at the divider gates, band 3, code 0, 0.6 V | 0.3 V min | 0.432 V | ss_hot | 0.432 to 0.457 | met | extracted macro |
 | gross_negres (vco_core alone), code-8 tail | 2.8 mS min | 3.28 mS | ss_hot | 3.28 to 3.98 | met | extracted core |
 | binary_step (band_bank alone), bits 1 and 2 over 2 and 4 times bit 0 | 0.95 to 1.15 | 1.032 | ss_hot | 1.032 to 1.045 | met | extracted bank |
 | step_error (current_dac alone), largest step error over codes 0 to 15, 10 samples a corner | 0.5 step max | 0.071 | ff_cold sample 1 | 0.020 to 0.071 | met | extracted DAC |
 | lo_buffer_swing (lo_buffer alone), 0.6 V peak input at 4.87 GHz | 0.33 V min | 0.338 V | ff_hot_low | 0.338 to 0.411 | met | extracted buffer |
-| dac_reference (bias alone), vbn leg from 20 uA | 95 to 125 uA | 112.6 uA | ss_hot | 111.4 to 112.6 | met | extracted bias block |
+| dac_reference (bias alone), vbn leg from 20 uA | 95 to 125 uA | 112.6 uA | ss_hot | 111.3 to 112.6 | met | extracted bias block |
 
 The first eleven rows are the specification's, the rest the project's
 own. The whole-circuit rows (the first fourteen) run on signoff/vco.toml at
-tt, ss_hot, ss_cold and ff_cold where the specification gives no corner,
-and each block's own row runs on its own configuration (signoff/BLOCK.toml)
-at tt, ss_hot and ff_cold, the buffer's also at ff_hot_low, the crossing
-where it first missed (doc/crossings.rst). The power figure is the whole
-macro from the supply, bias block included, so it bounds the core plus
-buffer power from above. The negres margins are the gross negative
-conductance across the drains over the total tank loss (tank coil taken
-out, every other load in place, small-signal AC at 4.87 GHz, the passive
-loss read with the tail current off). The loss split by block is in
-doc/loss.rst. In the same CI run the bank alone loses 0.114 mS at band 7
-and ss_hot (Q 28.6), and the loaded Q across the drains is 6.70 at ss_hot,
-band 7, and 7.31 or more at the bands the trim picks. The start-up row
-takes the settled swing from the kicked-tank point at the trimmed codes;
-the startup bench also prints when the tail current reaches 90% of its
-final value after the supply step (43.5 to 52.8 ns), which is most of the
-start-up time. startup_growth_ratio compares the small-signal envelope
-after a 1 mV kick with (gross - loss)/(2 C) from negres. The phase noise is
-a Leeson-type estimate: the noise current across the drains comes from
+tt, ss_hot, ss_cold and ff_cold where the specification gives no corner.
+The macro's own row and each block's row run on their own configurations
+(signoff/vco_macro.toml, signoff/BLOCK.toml) at tt, ss_hot and ff_cold, the
+buffer's also at ff_hot_low, the crossing where it first missed
+(doc/crossings.rst). macro_lo holds the macro, with its coils, to the
+divider's 0.3 V at the codes the trim picks at tt; it runs without a trim
+search, one kicked point a corner. The power figure is the whole macro from
+the supply, bias block included, so it bounds the core plus buffer power
+from above. The negres margins are the gross negative conductance across
+the drains over the total tank loss (tank coil taken out, every other load
+in place, small-signal AC at 4.87 GHz, the passive loss read with the
+macro's tail pin opened from the source coils). The loss split by block is
+in doc/loss.rst. In the same CI run the bank alone loses 0.114 mS at band 7
+and ss_hot, and the loaded Q across the drains is 6.70 at ss_hot, band 7,
+and 7.41 or more at the bands the trim picks. The start-up row takes the
+settled swing from the kicked-tank point at the trimmed codes; the startup
+bench also prints when the tail current reaches 90% of its final value
+after the supply step (43.3 to 53.0 ns), which is most of the start-up
+time. startup_growth_ratio compares the small-signal envelope after a 1 mV
+kick with (gross - loss)/(2 C) from negres. The phase noise is a
+Leeson-type estimate: the noise current across the drains comes from
 .noise at the operating point, and ngspice has no periodic noise analysis.
 The model row's figure is the size of the error; the model reads low at
 every band and corner (doc/model_bias.rst). A varactor section's simulated
 mismatch is that of a single finger, about 5.5 times too large, because its
-30 fingers are one instance with m. The verdicts are SIGNOFF PASS for vco,
-band_bank, current_dac, lo_buffer and bias, and SIGNOFF OPEN for vco_core
-(Magic's licon.16 on the kit's varactor, a tool item). The contacts on the
-bank's RF path, which capacitance-only extraction leaves out, stand in
-signoff/pending. The drawn blocks are shown in doc/BLOCK_layout.png, one
-picture a block.
+30 fingers are one instance with m.
+
+The macro (signoff/vco_macro.toml) passes LVS, the LEF check and its row,
+and catches its planted slip (the lop label on lon's line) in LVS. Its
+assembly adds 8.27 fF to outp and 8.24 fF to outn beyond the blocks' own
+wiring, against 10 fF a side and a match within 0.5 fF (datasheet, Macro
+wiring). The verdicts are SIGNOFF PASS for vco, band_bank, current_dac,
+lo_buffer and bias, and SIGNOFF OPEN for vco_core and vco_macro (Magic's
+licon.16 on the kit's varactor, a tool item). The contacts on the bank's
+RF path, which capacitance-only extraction leaves out, stand in
+signoff/pending. The drawn blocks and the macro are shown in
+doc/BLOCK_layout.png and doc/vco_macro_layout.png.
 
 ## Blocks
 
