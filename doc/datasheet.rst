@@ -297,7 +297,7 @@ band 2:
    window of band 2: 0.667 to 0.432 V, code 0 kept (0.881 V), 0 points
 
 The chip is programmed with band 2 and current code 0, and the loop locks
-between 0.432 V (4.90 GHz) and 0.667 V (4.84 GHz), at LOCK_TT V for
+between 0.432 V (4.90 GHz) and 0.667 V (4.84 GHz), at 0.544 V for
 4.87 GHz (lo_lock in CI vco at tt).
 
 Results
@@ -313,9 +313,14 @@ The figures come from these runs:
      - Netlist
    * - CI vco
      - ``signoff run signoff/vco.toml`` in CI, at every corner
-     - Whole circuit. All five blocks are their layouts, extracted with
-       capacitance only; the tank and source coils are lumped models
-       outside the drawn macro.
+     - Whole circuit: the drawn macro, extracted with capacitance only (each
+       block as extracted, the macro's top with the assembly's wiring); the
+       tank and source coils are lumped models outside the macro.
+   * - CI vco_macro
+     - ``signoff run signoff/vco_macro.toml`` in CI, at tt, ss_hot and
+       ff_cold
+     - The macro alone, extracted, with its lumped coils and the divider's
+       load in the bench
    * - CI vco_core, CI band_bank, CI current_dac, CI lo_buffer, CI bias
      - ``signoff run signoff/BLOCK.toml`` in CI, at tt, ss_hot and ff_cold
        (the buffer also at ff_hot_low: fast transistors, 125 C, 1.14 V,
@@ -356,31 +361,31 @@ Source column says which.
      - Source
    * - band_low, chosen band's lowest frequency over 0.2 to 1.0 V
      - 4840 MHz max
-     - 4819.9 MHz
+     - 4823.6 MHz
      - ff_cold
-     - 4757.8 to 4819.9 MHz
+     - 4755.5 to 4823.6 MHz
      - met
      - CI vco
      - extracted layout
    * - band_high, chosen band's highest frequency over 0.2 to 1.0 V
      - 4900 MHz min
-     - 4950.1 MHz
-     - ss_hot
-     - 4950.1 to 5001.1 MHz
+     - 4949.0 MHz
+     - ss_cold
+     - 4949.0 to 4987.4 MHz
      - met
      - CI vco
      - extracted layout
    * - startup, 90% of the settled swing after a supply step at 1.14 V
      - 100 ns max
-     - 60.0 ns
-     - ss_hot
-     - 41.0 to 60.0 ns
+     - 59.1 ns
+     - ss_cold
+     - 40.8 to 59.1 ns
      - met
      - CI vco
      - extracted layout
    * - swing, tank differential peak, trimmed code
      - 0.6 V min
-     - 0.736 V
+     - 0.777 V
      - ss_hot
      - ss_hot only
      - met
@@ -388,23 +393,23 @@ Source column says which.
      - extracted layout
    * - swing_mismatch, as swing with 8 fixed-seed mismatch samples
      - 0.6 V min
-     - 0.652 V
+     - 0.688 V
      - ss_hot, sample 4
-     - 0.652 to 0.794 V
+     - 0.688 to 0.831 V
      - met
      - CI vco
      - extracted layout
    * - pushing, 1.14 to 1.26 V at fixed codes and 0.6 V tune
      - 200 MHz/V max
-     - 89.1 MHz/V
+     - 87.4 MHz/V
      - ss_cold
-     - 39.2 to 89.1 MHz/V
+     - 40.5 to 87.4 MHz/V
      - met
      - CI vco
      - extracted layout
    * - power, current code 8, whole macro from the supply
      - 7 mW max
-     - 6.23 mW
+     - 6.24 mW
      - tt
      - tt only
      - met
@@ -412,15 +417,15 @@ Source column says which.
      - extracted layout
    * - lo_swing, LO differential peak at the divider gates
      - 0.3 V min
-     - 0.439 V
+     - 0.438 V
      - ff_cold
-     - 0.439 to 0.487 V
+     - 0.438 to 0.483 V
      - met
      - CI vco
      - extracted layout
    * - lo_lock, tune voltage that puts the trimmed LO at 4.87 GHz
      - 0.4 to 0.8 V
-     - 0.504 V
+     - 0.544 V
      - tt
      - tt only
      - met
@@ -428,44 +433,52 @@ Source column says which.
      - extracted layout
    * - model, Verilog-A model frequency against the transistors, every band code at 0.6 V
      - 1% max
-     - 0.383%
+     - 0.371%
      - ss_cold
-     - 0.312 to 0.383%, model low
+     - 0.303 to 0.371%, model low
      - met; the 0.3% aim is pending
      - CI vco
      - model against extracted layout
    * - phase_noise (stretch), at 1 MHz offset
      - -110 dBc/Hz max
-     - -108.5 dBc/Hz
+     - -108.8 dBc/Hz
      - ss_hot
-     - -111.5 to -108.5 dBc/Hz
+     - -111.4 to -108.8 dBc/Hz
      - missed at ss_hot, estimate
      - CI vco
      - extracted layout
    * - negres_margin_mid, start-up margin at code 8 and 0.6 V
      - 3 min
-     - 3.10
+     - 3.17
      - ss_hot
-     - 3.10 to 4.91
+     - 3.17 to 5.00
      - met
      - CI vco
      - extracted layout
    * - negres_margin_low, start-up margin at code 0 and worst tune
      - 1.5 min
-     - 2.37
+     - 2.42
      - ss_hot
-     - 2.37 to 3.41
+     - 2.42 to 3.49
      - met
      - CI vco
      - extracted layout
    * - startup_growth_ratio, envelope growth after a 1 mV kick over (gross - loss)/(2 C)
      - 0.67 to 1.5
-     - 0.948
-     - ss_hot
-     - 0.948 to 1.005
+     - 0.961
+     - tt
+     - 0.961 to 1.007
      - met
      - CI vco
      - extracted layout
+   * - macro_lo, the macro alone with its coils, LO at the divider gates at band 3, code 0 and 0.6 V
+     - 0.3 V min
+     - 0.432 V
+     - ss_hot
+     - 0.432 to 0.457 V
+     - met
+     - CI vco_macro
+     - extracted macro
    * - gross_negres, core alone with the code-8 tail
      - 2.8 mS min
      - 3.28 mS
@@ -502,24 +515,26 @@ Source column says which.
      - 95 to 125 uA
      - 112.6 uA
      - ss_hot
-     - 111.4 to 112.6 uA
+     - 111.3 to 112.6 uA
      - met
      - CI bias
      - extracted bias block
 
 The first eleven rows are the specification's; the others are the
-project's own. Note that the power figure includes the bias block, so it
+project's own. macro_lo holds the macro to the divider's need at the codes
+the trim picks at tt, without a trim search. Note that the power figure includes the bias block, so it
 bounds the core plus buffer power from above. The start-up margins are the
 gross negative conductance across the drains over the total tank loss,
 from small-signal AC at 4.87 GHz with the tank coil taken out and every
-other load in place (the loss read with the tail current off). In the same
-CI run the band bank alone loses 0.114 mS at band 7 and ss_hot (Q 28.6)
-and 0.051 mS at tt, and the loaded Q across the drains is 6.70 at ss_hot,
-band 7, and 7.31 or more at the bands the trim picks (band 1 at ss_hot and
-ss_cold, 3 at tt and 5 at ff_cold). The loss of each block is in
-doc/loss.rst. Start-up is mostly the bias and the tail settling after the
-supply step: the tail current reaches 90% of its final value 43.5 to
-52.8 ns after the step (startup bench, CI vco), while the envelope grows
+other load in place (the loss read with the macro's tail pin opened from
+the source coils). In the same CI run the band bank alone loses 0.114 mS
+at band 7 and ss_hot and 0.051 mS at tt, and the loaded Q across the
+drains is 6.70 at ss_hot, band 7, and 7.41 or more at the bands the trim
+picks (band 0 at ss_hot, 1 at ss_cold, 2 at tt and 4 at ff_cold). The
+loss of each block is in doc/loss.rst. Start-up is mostly the bias and the
+tail settling after the supply step: the tail current reaches 90% of its
+final value 43.3 to 53.0 ns after the step (startup bench, CI vco), while
+the envelope grows
 e-fold in about 0.2 to 0.3 ns. The phase noise is a Leeson-type estimate:
 the noise current across the drains comes from .noise at the operating
 point, because ngspice has no periodic noise analysis. It is a stretch row
@@ -648,10 +663,10 @@ through the tank coil's centre tap outside the macro, not through vdd.
 The model against the transistors
 ---------------------------------
 
-The model reads low at every band and corner, by 0.20 to 0.38%, and worst
+The model reads low at every band and corner, by 0.19 to 0.37%, and worst
 at band 0. The model_ac bench compares the small-signal resonance across
 the drains, tail on, for the model and the whole circuit: at tt the two
-agree to 0.06 to 0.11% over the bands, against 0.21 to 0.32% for the
+agree to 0.05 to 0.09% over the bands, against 0.21 to 0.32% for the
 large-signal frequencies of the model bench. What is left is therefore a
 large-signal effect, the core's fitted channel charge under the swing, and
 not a missing capacitance. doc/model_bias.rst gives the tables and how the
@@ -666,24 +681,23 @@ model's earlier bias (0.66 to 0.96% high) was found and removed.
      - tt, large signal
      - ss_cold, large signal
    * - 0
-     - 5730.9 / 5737.1 MHz
-     - -0.107%
-     - -0.319%
-     - -0.383%
+     - 5679.9 / 5685.2 MHz
+     - -0.093%
+     - -0.317%
+     - -0.371%
    * - 3
-     - 5510.9 / 5515.2 MHz
-     - -0.079%
-     - -0.267%
-     - -0.315%
+     - 5464.1 / 5467.7 MHz
+     - -0.066%
+     - -0.262%
+     - -0.303%
    * - 7
-     - 5244.9 / 5248.1 MHz
-     - -0.061%
-     - -0.214%
-     - -0.242%
+     - 5203.0 / 5205.6 MHz
+     - -0.050%
+     - -0.206%
+     - -0.230%
 
 The small-signal columns come from ``make model-ac`` and the large-signal
-ones from the model bench of CI vco, both on the design of the final CI
-run with every block extracted.
+ones from the model bench of CI vco, both on the macro's extraction.
 
 Plots
 -----
@@ -691,8 +705,8 @@ Plots
 .. figure:: tuning_tt.png
 
    Frequency against tune voltage for every band at current code 8, tt,
-   1.2 V, 27 C, from the curves run of `make plots` (every block
-   extracted). The grey band is the 4.84 to 4.90 GHz window and the dashed
+   1.2 V, 27 C, from the curves run of `make plots` (the macro's
+   extraction). The grey band is the 4.84 to 4.90 GHz window and the dashed
    line 4.87 GHz.
 
 .. figure:: startup_tt.png
@@ -700,8 +714,8 @@ Plots
    Tank voltage after a supply step to 1.14 V at the trimmed codes (band 2,
    current code 0), tt, 27 C, with seeded noise across the tank sized from
    .noise. Each period's lowest and highest value is drawn, so the carrier
-   itself is not resolved. From the startup_wave run of `make plots` (every
-   block extracted): 90% of the settled swing of 0.895 V at 48.6 ns. The
+   itself is not resolved. From the startup_wave run of `make plots` (the
+   macro's extraction): 90% of the settled swing of 0.896 V at 48.6 ns. The
    settled swing is that of the kicked-tank point at the same codes, which
    starts from the settled operating point. Most of the time is the bias
    and the tail settling after the supply step, since the envelope itself
@@ -709,11 +723,11 @@ Plots
 
 .. figure:: lo_tt.png
 
-   Tank and LO at the trimmed codes (band 3, current code 0), 0.6 V tune,
+   Tank and LO at the trimmed codes (band 2, current code 0), 0.6 V tune,
    tt, 1.2 V, 27 C, over the last five periods of a 50 ns kicked-tank point.
-   From the lo_wave run of `make plots` (every block extracted): the LO
-   reads 0.461 V differential peak at the divider gates and the tank
-   0.887 V, at 4841.3 MHz.
+   From the lo_wave run of `make plots` (the macro's extraction): the LO
+   reads 0.460 V differential peak at the divider gates and the tank
+   0.908 V, at 4853.7 MHz.
 
 Layout
 ------
@@ -769,7 +783,7 @@ Pending items
 
 These items are still open:
 
-- The model row reads 0.383% at ss_cold (0.312 to 0.383% over the
+- The model row reads 0.371% at ss_cold (0.303 to 0.371% over the
   corners, always at band 0 and with the model low) against the design aim
   of 0.3%. Its limit of 1% is met. Three attempts are recorded in
   doc/attempts/model_accuracy.rst.
@@ -779,7 +793,7 @@ These items are still open:
   0.128 mS at band 7 and ss_hot instead of 0.114 mS (doc/loss.rst). The
   signed-off figures come from capacitance-only extraction and leave them
   out.
-- The stretch row phase_noise misses -110 dBc/Hz at ss_hot (-108.5 dBc/Hz,
+- The stretch row phase_noise misses -110 dBc/Hz at ss_hot (-108.8 dBc/Hz,
   a Leeson-type estimate at the trimmed codes, CI vco) and meets it at the
   other corners. It gates nothing.
 - Halving a frequency point's step moves it by up to 0.025% and doubling

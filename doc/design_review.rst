@@ -80,8 +80,8 @@ that covers it. "Not yet" names the stage that will cover it.
        circuit) and removed it: the loads in shunt form, the buffer's
        capacitance under the swing, and the core's transcapacitances
        (doc/model_bias.rst).
-     - model row at every corner: 0.312 to 0.383% in the final CI run, model
-       low, so the row is met and so is the review's aim of 0.5%; the
+     - model row at every corner: 0.303 to 0.371% in the final CI run on
+       the macro, model low, so the row is met and so is the review's aim of 0.5%; the
        design's 0.3% aim stands in signoff/pending after three recorded
        attempts. The band-swap fault (item DR6).
    * - DR6
@@ -133,8 +133,9 @@ that covers it. "Not yet" names the stage that will cover it.
        band step measures the predicted band and its neighbour), 12 to 19
        points a trim. Points of 50 ns at a 7 ps step with the trapezoidal
        warp taken out. The extracted fingers are merged back into m before
-       simulation. 15 to 19 points a trim in the final CI run, whose whole
-       .ci/run took 4,150 s of CPU.
+       simulation. On the macro the current step starts at the DAC's floor:
+       11 to 16 points a trim in the final CI run, whose whole .ci/run took
+       4,948 s of CPU.
      - The README's CPU table from the CI run. doc/accuracy.rst: step and
        length check at the corner that settles slowest (accuracy bench).
    * - R3-2
@@ -207,7 +208,8 @@ that covers it. "Not yet" names the stage that will cover it.
      - serious
      - The low-loss bank (item R4-8), Cc of 0.46 pF and 5 kohm section
        feeds, with the loss split by block (doc/loss.rst). The margin at
-       ss_hot, band 7, is 3.10 and the bank alone 0.114 mS.
+       ss_hot, band 7, is 3.17 on the macro (3.10 before the 2.265 nH coil)
+       and the bank alone 0.114 mS.
      - negres bench at every corner, with its loss table; band_bank_step
        prints the bank's loss and Q at band 7 (0.114 mS and Q 28.6 at
        ss_hot in CI).

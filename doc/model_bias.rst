@@ -3,7 +3,9 @@ Why the model read high
 
 The runs on this page were made on the five blocks before they were drawn
 into one macro, with the tank's wiring between them estimated at 6 fF a
-side. They have not been run again on the macro; the model row itself is
+side. They have not been run again on the macro, except the model_ac
+bench at tt, which reads the small-signal error at 0.05 to 0.09% there
+(datasheet, "The model against the transistors"); the model row itself is
 run on the macro in CI (README).
 
 Until stage 5 the Verilog-A model read 0.66 to 0.96% above the transistors

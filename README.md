@@ -24,30 +24,27 @@ negative-resistance analysis come from "Hybrid Balanced VCO Suitable for
 Sub-1V Supply Voltage Operation" (M.-Y. Jeon and K.-T. Kim, Section II).
 
 ```
-                 vdd
-                  |
-          tank_coil (2 x 2.265 nH, centre tap at vdd, Q = 10)     outside
+                       vdd
+                        |
+          tank_coil (2 x 2.265 nH, centre tap at vdd, Q = 10)       outside
            |                      |
- ========= outp ================= outn ======== top edge (coil ports) =======
-           |                      |                       lop, lon, vdd, vss
-   outp ---+---- band_bank -------+--- outn      band0..2
-           |                      |
-           +------ vco_core ------+               vtune, vbias, vvar0..2
-           |   M1, M2 (lvt), C1,  |
-           |   C2 + varactors, Cc |
-         srcp                   srcn
- ========= srcp ================= srcn ====== tail ==== bottom edge ==========
-           |                      |             |                  cur0..3, vss
-      source_coil (7 nH)     source_coil        |                  outside
-           +---------+------------+             |
-                     +--------------------------+
-                                   tail (back into the macro)
-                current_dac  (6 + code) x 0.22 mA  cur0..3, vbn
-                     |
-                    vss
++========= outp ================= outn =========== top edge ==============+
+|          |                      |                lop, lon, vdd, vss     |
+|  outp ---+---- band_bank -------+--- outn        band0..2 (right edge)  |
+|          |                      |                                       |
+|          +------ vco_core ------+                vtune (right edge)     |
+|          |   M1, M2 (lvt), C1,  |                                       |
+|          |   C2 + varactors, Cc |                bias <- iref 20 uA     |
+|        srcp                   srcn               (left edge)            |
+|          |                      |   current_dac (6 + code) x 0.22 mA    |
+|          |                      |        |      cur0..3 (bottom edge)   |
++========= srcp ================= srcn === tail ======= bottom edge =======+
+           |                      |        |
+      source_coil (7 nH)     source_coil   |                        outside
+           +----------+-----------+--------+
 
    outp, outn -> lo_buffer -> lop, lon -> divider input
-   iref (20 uA) -> bias -> vbias, vbn, vbuf, vvar0..2
+   bias -> vbias, vbn, vbuf, vvar0..2
 ```
 
 Inside the macro the core sits on the vertical axis with the band bank
@@ -78,8 +75,8 @@ column says what each figure comes from.
 | band_low, chosen band's lowest frequency | 4840 MHz max | 4823.6 MHz | ff_cold | 4755.5 to 4823.6 | met | extracted macro |
 | band_high, chosen band's highest frequency | 4900 MHz min | 4949.0 MHz | ss_cold | 4949.0 to 4987.4 | met | extracted macro |
 | startup, 90% of the settled swing after a supply step at 1.14 V | 100 ns max | 59.1 ns | ss_cold | 40.8 to 59.1 | met | extracted macro |
-| swing, tank, trimmed code, ss_hot | 0.6 V min | 0.776 V | ss_hot | | met | extracted macro |
-| swing_mismatch, 8 fixed-seed samples | 0.6 V min | 0.688 V | ss_hot sample 4 | 0.688 to 0.830 | met | extracted macro |
+| swing, tank, trimmed code, ss_hot | 0.6 V min | 0.777 V | ss_hot | | met | extracted macro |
+| swing_mismatch, 8 fixed-seed samples | 0.6 V min | 0.688 V | ss_hot sample 4 | 0.688 to 0.831 | met | extracted macro |
 | pushing, 1.14 to 1.26 V | 200 MHz/V max | 87.4 MHz/V | ss_cold | 40.5 to 87.4 | met | extracted macro |
 | power, code 8, whole macro from the supply | 7 mW max | 6.24 mW | tt | | met | extracted macro |
 | lo_swing, LO at the divider gates | 0.3 V min | 0.438 V | ff_cold | 0.438 to 0.483 | met | extracted macro |
@@ -206,36 +203,40 @@ runs' user and system time from the kernel) and its CPU per point. A point
 is one kicked-tank transient of 50 ns at 7 ps, one 80 ns supply-step or
 5 ns kick transient in startup, or one AC or noise solution in negres and
 pn; the model bench counts its transistor points only. A trim search took
-15 to 19 points (band bench, four corners). The last column is the CI run
-of the previous stage, with the core and bank drawn and the other blocks
-as schematics.
+11 to 16 points (every trimmed bench, four corners and the swing row's
+samples). The last column is the CI run of the previous stage, with the
+five blocks joined in a netlist.
 
 | Bench | Runs | Points | CPU | Longest run | CPU a point | Previous stage |
 |---|---|---|---|---|---|---|
-| band | 4 | 86 | 591 s | 163 s | 6.9 s | 10.5 s |
-| startup | 4 | 85 | 586 s | 162 s | 6.9 s | 10.5 s |
-| swing (with 8 mismatch samples) | 9 | 154 | 990 s | 131 s | 6.4 s | 9.4 s |
-| pushing | 4 | 79 | 482 s | 138 s | 6.1 s | 9.4 s |
-| power | 1 | 8 | 51 s | 51 s | 6.4 s | 9.8 s |
-| lo | 4 | 71 | 430 s | 125 s | 6.1 s | 9.6 s |
-| negres | 4 | 104 | 40 s | 11 s | 0.4 s | 0.7 s |
-| pn | 4 | 76 | 377 s | 106 s | 5.0 s | 8.6 s |
-| model | 4 | 32 | 230 s | 61 s | 7.2 s | 12.8 s |
-| fault varactor_to_vss (negres, every corner) | 4 | 104 | 36 s | 9 s | 0.3 s | 0.7 s |
-| fault band_swap (model, every corner) | 4 | 32 | 194 s | 54 s | 6.1 s | 13.5 s |
-| benches and faults | 46 | 831 | 4005 s | | | |
+| band | 4 | 71 | 599 s | 179 s | 8.4 s | 6.9 s |
+| startup | 4 | 73 | 613 s | 183 s | 8.4 s | 6.9 s |
+| swing (with 8 mismatch samples) | 9 | 124 | 1020 s | 138 s | 8.2 s | 6.4 s |
+| pushing | 4 | 63 | 550 s | 171 s | 8.7 s | 6.1 s |
+| power | 1 | 7 | 70 s | 70 s | 10.0 s | 6.4 s |
+| lo | 4 | 55 | 487 s | 157 s | 8.9 s | 6.1 s |
+| negres | 4 | 104 | 62 s | 18 s | 0.6 s | 0.4 s |
+| pn | 4 | 61 | 517 s | 160 s | 8.5 s | 5.0 s |
+| model | 4 | 32 | 341 s | 93 s | 10.7 s | 7.2 s |
+| fault varactor_to_vss (negres, every corner) | 4 | 104 | 66 s | 18 s | 0.6 s | 0.3 s |
+| fault band_swap (model, every corner) | 4 | 32 | 345 s | 90 s | 10.8 s | 6.1 s |
+| benches and faults | 46 | 726 | 4670 s | | | |
 
-The whole of .ci/run (Debian check, unit tests, layouts, extraction, the
-model's compilation, the six configurations with their faults) took
-4,150 s of user and system CPU and 11.8 minutes of wall time on 8 cores,
-against the architecture's budget of 6,000 s. On a 2-core machine that is
-about 35 minutes, inside the 120-minute limit. The drawn DAC, buffer and
-bias blocks' own configurations (drc, lvs, extraction and their rows) took
-about 35 s of wall time in all (their reports' check times). The CI run
-before it, on the same design with only the documents older, gave the same
-row and fault figures in its reports in 4,059 s. The CPU a point fell by about
-35% from the previous stage although the whole circuit gained three
-extracted blocks; the finger merge keeps their device counts near the
-schematics' (doc/failures.rst), but the earlier CI runs of one design with
-the same points spread by 22% (5,235 to 6,407 s), so part of the fall may
-be the machine's speed.
+The whole of .ci/run (Debian check, unit tests, layouts with the macro and
+its LEF, extraction, the model's compilation, the seven configurations with
+their faults) took 4,948 s of user and system CPU and 15.6 minutes of wall
+time on 8 cores, against the architecture's budget of 6,000 s. On a
+2-core machine that is about 45 minutes, inside the 120-minute limit. The
+macro's own configuration (drc, lvs, pex, lef, its row and its fault) took
+about 80 s of wall time (its reports' check times).
+
+The CPU a point is higher than the previous stage's on every bench,
+although the netlist costs the same: on the same machine the same point
+deck (band 3, code 8, 0.6 V, tt) ran in 17 to 20 s with the previous
+stage's netlist and 17 to 21 s with the macro's, two runs each, and the
+previous stage's power bench took 9.3 s a point where its CI run took
+6.4 s. The first CI run of this stage, before the trim started its current
+step at the DAC's floor and predicted the bands from the macro's plan,
+took 6,854 s for 840 points. Those two changes saved about 4 points a trim
+and took the run to 726 points; every row figure stayed the same but the
+swing rows' last digit (0.776 to 0.777 V, 0.830 to 0.831 V).
