@@ -20,7 +20,7 @@ that covers it. "Not yet" names the stage that will cover it.
        varactor Q near 2 and the other loads, the lowest trimmed codes had a
        margin near 1.
      - serious
-     - 2.5 nH a side, now 2.25 nH (item R4-8). Varactor fingers at the
+     - 2.5 nH a side, then 2.25 nH (item R4-8), now 2.265 nH (item R5-1). Varactor fingers at the
        shortest length (Q 5 to 8 at tt). A 48 um pair, C1 of 0.22 pF
        against the sections, so n is small, and the gate drive k near 0.88
        from a 0.46 pF Cc (0.26 pF until item R4-2). The negres bench
@@ -47,7 +47,7 @@ that covers it. "Not yet" names the stage that will cover it.
      - Band coverage short at cap high and cap low, since MIM edge and area
        both move.
      - serious
-     - The MIM share of the tank is set by the coil (2.5 nH then, 2.25 nH now). With the core
+     - The MIM share of the tank is set by the coil (2.5 nH then, 2.265 nH now). With the core
        and bank extracted, the bank spans 5.06 to 4.58 GHz at tt, code 8 and
        0.6 V, 5.08 to 4.51 GHz at ss_cold and 5.06 to 4.65 GHz at ff_cold,
        and band 0 reaches 5.19 GHz at 0.2 V at ss_cold and band 7 4.57 GHz
@@ -273,10 +273,10 @@ that covers it. "Not yet" names the stage that will cover it.
      - startup bench at every corner, with the ratio held to 0.67 to 1.5 by
        the project's row startup_growth_ratio (a [[goal]] bounds only the
        run's row and cell figures, so it could not take a bench figure).
-       0.948 to 1.005 in the final CI run, with every block extracted. The
+       0.961 to 1.007 in the final CI run, on the macro. The
        bench also prints when the tail current reaches 90% of its final
-       value after the supply step: 43.5 to 52.8 ns, against a start-up of
-       41.0 to 60.0 ns, so the start-up row is the bias and tail settling.
+       value after the supply step: 43.3 to 53.0 ns, against a start-up of
+       40.8 to 59.1 ns, so the start-up row is the bias and tail settling.
    * - R4-10
      - Capacitance-only extraction hides the switch's contacts.
      - serious
@@ -325,8 +325,10 @@ that covers it. "Not yet" names the stage that will cover it.
    * - R5-4
      - The datasheet had the current code's effect on frequency backwards.
      - minor
-     - The sentence now says what the runs show: at tt on band 3 the
-       frequency reads 4841 MHz at code 0 and 4826 MHz at code 8.
+     - The sentence now says what the runs show. The review's run read
+       4841 MHz at code 0 and 4826 MHz at code 8 at tt on band 3; on the
+       macro, with its wiring and the 2.265 nH coil, the same point reads
+       4803 MHz at code 0 and 4787 MHz at code 8 (one kicked point a code).
      - doc/datasheet.rst, Trim.
    * - R5-5
      - With the macro as the only cell and a flat extraction, the model's
