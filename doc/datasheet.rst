@@ -553,7 +553,7 @@ Macro wiring
 ------------
 
 The assembly's own wiring is the macro's flat extraction less the five
-blocks' own extractions, net by net (layout/hier_macro.tcl in `make
+blocks' own extractions, net by net (views/hier_macro.tcl in `make
 extracted`, capacitance only, CI run). The tank nets are held to 10 fF a
 side beyond the blocks' own wiring, equal within 0.5 fF, because each
 10 fF a side moves every band down about one band step.

@@ -335,7 +335,7 @@ that covers it. "Not yet" names the stage that will cover it.
        block decks, the loss split, the noise shares and the bias_ramp deck
        lose their blocks, and band_swap edits a line that no longer exists.
      - serious
-     - The macro's own extraction is hierarchical (layout/hier_macro.tcl):
+     - The macro's own extraction is hierarchical (views/hier_macro.tcl):
        each block's merged extraction, and the macro's top with the
        assembly's wiring, found as Magic's flat extraction of the macro less
        the blocks' own. Wiring into a block's inner nodes goes to vss (about

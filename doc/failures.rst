@@ -321,7 +321,7 @@ were lengthened to 1.55 um (320 ohm), which gives 0.338 V there and
 The first drawing of the macro loaded the tank by 12 fF a side
 ---------------------------------------------------------------
 The assembly's own wiring came to 11.26 fF on outp and 11.94 fF on outn
-(layout/hier_macro.tcl on the first drawing), against 10 fF a side and a
+(views/hier_macro.tcl on the first drawing), against 10 fF a side and a
 match within 0.5 fF. The metal5 bars to the coil ports crossed both 5 um
 supply rings at the top edge, about 2 fF a side, and the bank's three
 code lines (metal3) and two supply lines (metal2) all left to the right

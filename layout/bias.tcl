@@ -3,15 +3,6 @@
 set vco_core_drawing 1
 source [file join [file dirname [info script]] varactor_section.tcl]
 
-# Finger pitch of the kit's MOS generator. Under 0.26 um of length it
-# alternates the gate contacts between the top and bottom of the fingers.
-proc pitch {l nf} {
-    if {$l < 0.26} {
-        return [expr {$nf > 1 ? 0.48 : 0.44}]
-    }
-    return [expr {$l + 0.29}]
-}
-
 proc m1 {x1 y1 x2 y2} {paint_rect metal1 $x1 $y1 $x2 $y2}
 proc m2 {x1 y1 x2 y2} {paint_rect metal2 $x1 $y1 $x2 $y2}
 proc m3 {x1 y1 x2 y2} {paint_rect metal3 $x1 $y1 $x2 $y2}
@@ -21,19 +12,18 @@ proc m4 {x1 y1 x2 y2} {paint_rect metal4 $x1 $y1 $x2 $y2}
 proc v1 {x y} {via via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]}
 proc v2 {x y} {via via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]}
 proc v3 {x y} {
-    m3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
-    m4 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    foreach layer {metal3 metal4} {paint_rect $layer [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]}
     via via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
 }
 
-# One MOS of nf fingers of wf x l centred at (x, y). The gate contacts are
-# strapped on metal1 along the top (and along the bottom, joined at the
-# left, where they alternate). The stripes named by upper ("odd" or "even")
-# go by via1 onto a metal2 strap in the upper half of the fingers, the
-# others onto one in the lower half.
+# One MOS of nf fingers of wf x l centred at (x, y), its gates strapped on
+# metal1, the stripes named by upper ("odd" or "even") onto a metal2 strap
+# in the upper half of the fingers and the others in the lower half. Under
+# 0.26 um of length the kit's generator alternates the gate contacts
+# between the top and bottom of the fingers, at a pitch of its own.
 proc mos {name device x y wf l nf {upper odd}} {
     place sky130_fd_pr__$device $name $x $y 0 0 w $wf l $l nf $nf
-    set p [pitch $l $nf]
+    set p [expr {$l < 0.26 ? ($nf > 1 ? 0.48 : 0.44) : $l + 0.29}]
     set x0 [expr {$x - $nf * $p / 2.0}]
     set xn [expr {$x0 + $nf * $p}]
     set offset [expr {[string match pfet* $device] ? 0.32 : 0.275}]
@@ -43,13 +33,11 @@ proc mos {name device x y wf l nf {upper odd}} {
     # gate strap, raised 0.22 um over the contacts to take a via1
     set gate [expr {$y + $wf / 2.0 + $offset - 0.115}]
     m1 [expr {$x0 - 0.115}] $gate [expr {$xn + 0.115}] [expr {$gate + 0.45}]
+    set bottom [expr {$y - $wf / 2.0 - $offset - 0.115}]
+    set bar [expr {$x - $ring_x - 0.3}]
     if {$l < 0.26 && $nf == 1} {
-        set bottom [expr {$y - $wf / 2.0 - $offset - 0.115}]
         m1 [expr {$x0 - 0.115}] $bottom [expr {$xn + 0.115}] [expr {$bottom + 0.23}]
-    }
-    if {$l < 0.26 && $nf > 1} {
-        set bottom [expr {$y - $wf / 2.0 - $offset - 0.115}]
-        set bar [expr {$x - $ring_x - 0.3}]
+    } elseif {$l < 0.26} {
         m1 [expr {$bar - 0.3}] $bottom [expr {$xn + 0.115}] [expr {$bottom + 0.23}]
         m1 [expr {$bar - 0.3}] $bottom $bar [expr {$gate + 0.45}]
         m1 [expr {$bar - 0.3}] $gate $x0 [expr {$gate + 0.23}]
@@ -75,8 +63,7 @@ proc mos {name device x y wf l nf {upper odd}} {
                 set sx [expr {$x0 + $stripe * $p}]
                 if {$compact} {
                     # short or tightly pitched stripes: metals grown along the stripe only
-                    paint_rect metal1 [expr {$sx - 0.13}] [expr {$ya - 0.06}] [expr {$sx + 0.13}] [expr {$yb + 0.06}]
-                    paint_rect metal2 [expr {$sx - 0.13}] [expr {$ya - 0.06}] [expr {$sx + 0.13}] [expr {$yb + 0.06}]
+                    foreach layer {metal1 metal2} {paint_rect $layer [expr {$sx - 0.13}] [expr {$ya - 0.06}] [expr {$sx + 0.13}] [expr {$yb + 0.06}]}
                     paint_rect via1 [expr {$sx - 0.13}] $ya [expr {$sx + 0.13}] $yb
                 } else {
                     via via1 [expr {$sx - 0.13}] $ya [expr {$sx + 0.13}] $yb
@@ -95,20 +82,21 @@ proc mos {name device x y wf l nf {upper odd}} {
         up [dict get $straps up] down [dict get $straps down]]
 }
 
-proc geometry {name key} {
-    return [dict get $::device $name $key]
+proc geometry {name key} {return [dict get $::device $name $key]}
+
+# metal1 up to metal3 at (x, y), as at a resistor's head
+proc head {x y} {
+    v1 $x $y
+    v2 $x $y
 }
 
 # gate contact onto metal2 at x
-proc gate {name x} {
-    v1 $x [geometry $name gate]
-}
+proc gate {name x} {v1 $x [geometry $name gate]}
 
 # gate contact onto metal3 at x
 proc gate3 {name x} {
-    set y [geometry $name gate]
-    v1 $x $y
-    v2 $x $y
+    gate $name $x
+    v2 $x [geometry $name gate]
 }
 
 # metal2 from a strap (up or down) at x to y
@@ -118,11 +106,12 @@ proc stub {name side x y} {
     m2 [expr {$x - 0.2}] [expr {min($ym, $y)}] [expr {$x + 0.2}] [expr {max($ym, $y)}]
 }
 
-# metal2 from the gate contact at x to y
+# metal2 from the gate contact at x to a via2 at y
 proc gate_stub {name x y} {
     set yg [geometry $name gate]
     gate $name $x
     m2 [expr {$x - 0.2}] [expr {min($yg, $y)}] [expr {$x + 0.2}] [expr {max($yg, $y)}]
+    v2 $x $y
 }
 
 # a strap's middle height
@@ -168,15 +157,12 @@ set well_right [expr {[lindex [geometry Mpu1 ring] 2] + 0.18}]
 paint_rect nwell -0.18 [expr {$p2 - 4.915 - 0.18}] $well_right [expr {$p1 + 4.915 + 0.18}]
 
 # drain of each main device straight down to the source of its cascode
-set pd_low [expr {$p2 + 3.6}]
-set pd_high [expr {$p1 - 3.6}]
-set drops {}
+set drops {109.185 117.3 120.5 133.0 136.5 140.0 143.5 147.0 157.135}
 for {set k 0} {$k < 10} {incr k} {
     lappend drops [expr {22.0 + 6.3 * $k}]
 }
-lappend drops 109.185 117.3 120.5 133.0 136.5 140.0 143.5 147.0 157.135
 foreach x $drops {
-    m2 [expr {$x - 0.2}] $pd_low [expr {$x + 0.2}] $pd_high
+    m2 [expr {$x - 0.2}] [expr {$p2 + 3.6}] [expr {$x + 0.2}] [expr {$p1 - 3.6}]
 }
 
 # cascode gates (vcp) and main gates (vp) on metal3 lines over their straps
@@ -188,16 +174,13 @@ for {set j 0} {$j < 16} {incr j} {
         lappend vp_pads [expr {6.25 + 6.3 * $j}]
     }
 }
-foreach x $vcp_pads {
-    gate3 MPcv $x
+foreach {name pads right} [list MPcv $vcp_pads 159.0 MPv $vp_pads 161.0] {
+    set y [geometry $name gate]
+    m3 0.4 [expr {$y - 0.3}] $right [expr {$y + 0.3}]
+    foreach x $pads {
+        gate3 $name $x
+    }
 }
-foreach x $vp_pads {
-    gate3 MPv $x
-}
-set vcp_y [geometry MPcv gate]
-set vp_y [geometry MPv gate]
-m3 0.4 [expr {$vcp_y - 0.3}] 159.0 [expr {$vcp_y + 0.3}]
-m3 0.4 [expr {$vp_y - 0.3}] 161.0 [expr {$vp_y + 0.3}]
 
 # sources of the main row onto the vdd line
 set vdd_y [middle MPv up]
@@ -213,8 +196,7 @@ foreach leg {v b 0 n k} {
     lassign [geometry MPc$leg ring] x1 y1 x2 y2
     set tie_y [ties MPc$leg [expr {$x1 + 0.3}] [expr {$x2 - 0.3}]]
     for {set x [expr {$x1 + 1.0}]} {$x < $x2 - 0.5} {set x [expr {$x + 5.0}]} {
-        v1 $x $tie_y
-        v2 $x $tie_y
+        head $x $tie_y
     }
 }
 m3 0.4 [expr {$tie_y - 0.2}] 161.0 [expr {$tie_y + 0.2}]
@@ -243,25 +225,17 @@ proc to_column {key x y {lower 1}} {
     dict lappend ::reach $key $y
 }
 
-# metal1 head of a resistor up to metal3 at (x, y)
-proc head {x y} {
-    v1 $x $y
-    v2 $x $y
-}
-
 # NMOS legs: cascodes and switch in row A, mirrors in row B
 set a 40.0
 set b 31.61
-mos Mbc nfet_01v8_lvt 108.79 $a 5 0.15 5
-mos Mc1 nfet_01v8_lvt 118.885 $a 4 0.5 8
-mos Mc0 nfet_01v8_lvt 128.335 $a 4 0.5 4
-mos Mnc nfet_01v8_lvt 139.945 $a 5 0.15 20
-mos Sr nfet_01v8 146.675 $a 5 0.15 1
-mos Mcd nfet_01v8_lvt 157.135 $a 5 0.15 2
-mos Mbuf nfet_01v8 108.79 $b 4 0.5 1
-mos M1 nfet_01v8_lvt 118.885 $b 4 1 8
-mos M0 nfet_01v8_lvt 128.335 $b 4 1 4
-mos Mref nfet_01v8 146.675 $b 7.5 0.5 4
+foreach {name model x row wf l nf} {
+    Mbc nfet_01v8_lvt 108.79 a 5 0.15 5   Mc1 nfet_01v8_lvt 118.885 a 4 0.5 8   Mc0 nfet_01v8_lvt 128.335 a 4 0.5 4
+    Mnc nfet_01v8_lvt 139.945 a 5 0.15 20   Sr nfet_01v8 146.675 a 5 0.15 1   Mcd nfet_01v8_lvt 157.135 a 5 0.15 2
+    Mbuf nfet_01v8 108.79 b 4 0.5 1   M1 nfet_01v8_lvt 118.885 b 4 1 8   M0 nfet_01v8_lvt 128.335 b 4 1 4
+    Mref nfet_01v8 146.675 b 7.5 0.5 4
+} {
+    mos $name $model $x [set $row] $wf $l $nf
+}
 
 # cascode outputs straight down onto the ladder and the legs
 foreach x {8.5 9.5} {
@@ -287,7 +261,6 @@ set vcn_y 44.15
 m3 107.8 [expr {$vcn_y - 0.2}] 157.4 [expr {$vcn_y + 0.2}]
 foreach {name x} {Mbc 108.0 Mnc 138.5 Mnc 141.5} {
     gate_stub $name $x $vcn_y
-    v2 $x $vcn_y
 }
 gate Mcd 157.135
 v2 157.135 $vcn_y
@@ -295,36 +268,25 @@ v2 157.135 $vcn_y
 # switch gate up to the vdd tie line
 set tie_line $tie_y
 gate_stub Sr 146.675 $tie_line
-v2 146.675 $tie_line
 
 # common gate lines: Mc1 with Mc0 (iref), M1 with M0 (nmir)
 foreach {left right} {Mc1 Mc0 M1 M0} {
     set y [expr {[geometry $left gate] - 0.225}]
     m1 [expr {[lindex [geometry $left ring] 2] - 0.6}] $y [expr {[lindex [geometry $right ring] 0] + 0.6}] [expr {$y + 0.45}]
 }
-gate3 Mc1 117.0
-gate3 Mc0 127.5
-to_column iref 127.5 [geometry Mc1 gate] 0
-gate3 M1 119.0
-gate3 M0 127.0
-to_column nmir 119.0 [geometry M1 gate] 0
-
-# drains up to their columns
-to_column vcp 116.515 [middle Mc1 up]
-to_column nmir 129.125 [middle Mc0 up]
-to_column vbn 144.0 [middle Mnc up]
-to_column vbuf 109.99 [middle Mbc up]
+foreach {name x} {Mc1 117.0 Mc0 127.5 M1 119.0 M0 127.0 Mref 145.3 Mbuf 108.5} {
+    gate3 $name $x
+}
 v2 117.595 [middle MPc0 down]
 v2 120.175 [middle MPc0 down]
-to_column vp 117.595 [middle MPc0 down] 0
-to_column vp 121.6 [geometry MPv gate] 0
-to_column vcp 116.0 [geometry MPcv gate] 0
 
-# gates of the replica mirror and the buffer mirror
-gate3 Mref 145.3
-to_column vbn 145.3 [geometry Mref gate] 0
-gate3 Mbuf 108.5
-to_column vbuf 108.5 [geometry Mbuf gate] 0
+# gates and drains up to their columns, the drains by a via2 of their own
+foreach {net x y lower} [list iref 127.5 [geometry Mc1 gate] 0 nmir 119.0 [geometry M1 gate] 0 \
+    vcp 116.515 [middle Mc1 up] 1 nmir 129.125 [middle Mc0 up] 1 vbn 144.0 [middle Mnc up] 1 \
+    vbuf 109.99 [middle Mbc up] 1 vp 117.595 [middle MPc0 down] 0 vp 121.6 [geometry MPv gate] 0 \
+    vcp 116.0 [geometry MPcv gate] 0 vbn 145.3 [geometry Mref gate] 0 vbuf 108.5 [geometry Mbuf gate] 0] {
+    to_column $net $x $y $lower
+}
 
 # sources of row B down to a vss line, with the ring ties
 set vss_y 26.0
@@ -343,27 +305,31 @@ foreach name {Mbuf M1 M0 Mref} {
 }
 to_column vss 103.5 $vss_y 0
 
-# input resistor, PMOS bias resistor and the replica tail resistor, lying down
-place sky130_fd_pr__res_high_po_0p69 Rin 124.0 20.0 1 0 w 0.69 l 14.25
-head 115.5 20.0
-to_column iref 115.5 20.0 0
-head 131.8 20.0
-to_column nmir 131.8 20.0 0
-place sky130_fd_pr__res_high_po_0p69 Rp 119.0 16.0 1 0 w 0.69 l 10.11
-head 113.0 16.0
-to_column vcp 113.0 16.0 0
-head 125.0 16.0
-to_column vp 125.0 16.0 0
-place sky130_fd_pr__res_high_po_0p69 Rc 130.5 12.0 1 0 w 0.69 l 50.42
-head 104.3 12.0
-to_column vss 104.3 12.0 0
+# Passives. The input resistor, PMOS bias resistor and replica tail
+# resistor lie down; the varactor ladder R2, R1 and R0 stands in a row,
+# joined head to head; then the ladder decoupling, the core gate bias
+# filter and the start-up capacitors right of the columns.
+foreach {name model x y turns w l} {
+    Rin res_high_po_0p69 124.0 20.0 1 0.69 14.25   Rp res_high_po_0p69 119.0 16.0 1 0.69 10.11
+    Rc res_high_po_0p69 130.5 12.0 1 0.69 50.42   R2 res_high_po_5p73 10.0 35.0 0 5.73 9.865
+    R1 res_high_po_5p73 17.43 35.0 0 5.73 9.865   R0 res_high_po_5p73 24.86 38.31 0 5.73 3.185
+    Rb res_high_po_0p35 36.0 30.0 0 0.35 17.87    Cv2 cap_mim_m3_1 6.0 8.0 0 7 7
+    Cv1 cap_mim_m3_1 16.0 8.0 0 7 7   Cv0 cap_mim_m3_1 26.0 8.0 0 7 7   Cb cap_mim_m3_1 40.0 8.0 0 10 10
+    Csu2 cap_mim_m3_1 188.0 36.0 0 10 10   Csu1 cap_mim_m3_1 186.0 49.5 0 5 5
+    Csu3 cap_mim_m3_1 186.0 57.5 0 5 5   Csp cap_mim_m3_1 186.0 23.0 0 5 5
+} {
+    place sky130_fd_pr__$model $name $x $y $turns 0 w $w l $l
+}
+
+# resistor heads onto their columns
+foreach {net x y} {iref 115.5 20.0 nmir 131.8 20.0 vcp 113.0 16.0 vp 125.0 16.0 vss 104.3 12.0} {
+    head $x $y
+    to_column $net $x $y 0
+}
 v1 156.9 12.0
 m2 156.7 12.0 157.1 [middle Mcd down]
 
-# varactor ladder: R2, R1 and R0 standing in a row, joined head to head
-place sky130_fd_pr__res_high_po_5p73 R2 10.0 35.0 0 0 w 5.73 l 9.865
-place sky130_fd_pr__res_high_po_5p73 R1 17.43 35.0 0 0 w 5.73 l 9.865
-place sky130_fd_pr__res_high_po_5p73 R0 24.86 38.31 0 0 w 5.73 l 3.185
+# ladder joints and taps
 foreach x {8.5 9.5} {
     v1 $x 40.9
 }
@@ -373,22 +339,16 @@ v1 27.0 35.7
 m2 26.8 1.0 27.2 35.7
 v2 27.0 1.0
 
-# ladder decoupling, core gate bias filter
-foreach {name x} {Cv2 6.0 Cv1 16.0 Cv0 26.0} {
-    place sky130_fd_pr__cap_mim_m3_1 $name $x 8.0 0 0 w 7 l 7
+# decoupling bottom plates, and the taps and filter down onto the top plates
+foreach x {6.0 16.0 26.0} {
     m3 [expr {$x - 4.0}] 0.7 [expr {$x + 4.0}] 4.4
 }
-place sky130_fd_pr__cap_mim_m3_1 Cb 40.0 8.0 0 0 w 10 l 10
 m3 36.0 0.7 44.0 2.9
-foreach {x y bottom} {7.5 41.0 8.0 13.7 29.1 8.0 22.6 40.9 8.0} {
+foreach {x y} {7.5 41.0 13.7 29.1 22.6 40.9 36.0 20.0} {
     head $x $y
     v3 $x $y
-    m4 [expr {$x - 0.3}] $bottom [expr {$x + 0.3}] [expr {$y + 0.3}]
+    m4 [expr {$x - 0.3}] 8.0 [expr {$x + 0.3}] [expr {$y + 0.3}]
 }
-place sky130_fd_pr__res_high_po_0p35 Rb 36.0 30.0 0 0 w 0.35 l 17.87
-head 36.0 20.0
-v3 36.0 20.0
-m4 35.7 8.0 36.3 20.3
 v1 36.0 40.0
 m2 35.8 40.0 36.2 $tie_line
 
@@ -411,65 +371,34 @@ v3 [dict get $column vdd_s] $tie_line
 dict lappend reach vdd_s $tie_line
 
 set x 164.0
-mos Mi1 nfet_01v8_lvt $x 42.0 1 0.15 1
-mos Mi2 nfet_01v8_lvt $x 36.86 5 0.15 4
-mos Msu1 nfet_01v8_lvt $x 30.22 4 1 1
-mos Msu2 nfet_01v8 $x 22.33 7.5 0.5 1
-mos Mdp nfet_01v8 $x 16.23 0.42 8 1
-mos Mxp nfet_01v8 $x 13.38 1 0.15 1
-mos Mip nfet_01v8_lvt $x 9.74 2 0.5 1
+foreach {name model y wf l nf} {Mi1 nfet_01v8_lvt 42.0 1 0.15 1   Mi2 nfet_01v8_lvt 36.86 5 0.15 4
+    Msu1 nfet_01v8_lvt 30.22 4 1 1   Msu2 nfet_01v8 22.33 7.5 0.5 1   Mdp nfet_01v8 16.23 0.42 8 1
+    Mxp nfet_01v8 13.38 1 0.15 1   Mip nfet_01v8_lvt 9.74 2 0.5 1} {
+    mos $name $model $x $y $wf $l $nf
+}
 
-# Mi1: vdd to the pin through ksu1
-m2 164.09 41.8 164.8 42.2
-to_column vdd_s 164.6 42.0
-m2 163.65 41.1 163.91 42.0
-to_column iref_s 163.78 41.1
-gate3 Mi1 164.0
-to_column ksu1_s 164.0 [geometry Mi1 gate] 0
-
-# Mi2: vdd to vbn through ksu2
-to_column vdd_s 164.4 [middle Mi2 up]
-to_column vbn_s 165.0 [middle Mi2 down]
-gate3 Mi2 164.0
-to_column ksu2_s 164.0 [geometry Mi2 gate] 0
-
-# senses Msu1 (nmir) and Msu2 (vbn)
-foreach {name drain gate} {Msu1 ksu1_s nmir_s Msu2 ksu2_s vbn_s} {
-    set p [expr {$name eq "Msu1" ? 1.29 : 0.79}]
-    to_column $drain [expr {$x + $p / 2.0}] [middle $name up]
-    to_column vss_s [expr {$x - $p / 2.0}] [middle $name down]
+# Each device's gate goes to its column. Mi1 takes vdd to the pin through
+# ksu1, Mi2 vdd to vbn through ksu2, Msu1 and Msu2 sense nmir and vbn, Mdp
+# is sp's weak pull-down, Mxp pulls jp low and Mip pulls vp down.
+foreach {name gate} {Mi1 ksu1_s Mi2 ksu2_s Msu1 nmir_s Msu2 vbn_s Mdp vdd_s Mxp sp_s Mip jp_s} {
     gate3 $name $x
     to_column $gate $x [geometry $name gate] 0
 }
+foreach {x1 y1 x2 y2} {164.09 41.8 164.8 42.2 163.65 41.1 163.91 42.0 168.015 16.23 168.275 17.6
+    159.725 15.3 159.985 16.23 164.09 13.18 164.8 13.58 163.65 12.5 163.91 13.38} {
+    m2 $x1 $y1 $x2 $y2
+}
+foreach {net cx y} [list vdd_s 164.6 42.0 iref_s 163.78 41.1 \
+    vdd_s 164.4 [middle Mi2 up] vbn_s 165.0 [middle Mi2 down] \
+    ksu1_s 164.645 [middle Msu1 up] vss_s 163.355 [middle Msu1 down] \
+    ksu2_s 164.395 [middle Msu2 up] vss_s 163.605 [middle Msu2 down] \
+    sp_s 168.145 17.6 vss_s 159.855 15.3 jp_s 164.6 13.38 vss_s 163.78 12.5 \
+    vp_s 164.395 [middle Mip up] vss_s 163.605 [middle Mip down]] {
+    to_column $net $cx $y
+}
 
-# Mdp: the weak pull-down of sp
-m2 168.015 16.23 168.275 17.6
-to_column sp_s 168.145 17.6
-m2 159.725 15.3 159.985 16.23
-to_column vss_s 159.855 15.3
-gate3 Mdp $x
-to_column vdd_s $x [geometry Mdp gate] 0
-
-# Mxp: sp pulls jp low
-m2 164.09 13.18 164.8 13.58
-to_column jp_s 164.6 13.38
-m2 163.65 12.5 163.91 13.38
-to_column vss_s 163.78 12.5
-gate3 Mxp $x
-to_column sp_s $x [geometry Mxp gate] 0
-
-# Mip: jp pulls vp down
-to_column vp_s 164.395 [middle Mip up]
-to_column vss_s 163.605 [middle Mip down]
-gate3 Mip $x
-to_column jp_s $x [geometry Mip gate] 0
-
-# Start-up capacitors right of the columns. Bottom plates run out on their
-# own metal3; top plates drop on metal4 to a via3 kept 1.34 um off the MIM.
-place sky130_fd_pr__cap_mim_m3_1 Csu2 188.0 36.0 0 0 w 10 l 10
-place sky130_fd_pr__cap_mim_m3_1 Csu1 186.0 49.5 0 0 w 5 l 5
-place sky130_fd_pr__cap_mim_m3_1 Csu3 186.0 57.5 0 0 w 5 l 5
-place sky130_fd_pr__cap_mim_m3_1 Csp 186.0 23.0 0 0 w 5 l 5
+# Start-up capacitors: bottom plates run out on their own metal3; top
+# plates drop on metal4 to a via3 kept 1.34 um off the MIM.
 foreach {net y left} {ksu2_s 34.3 182.3 ksu1_s 49.6 182.8 jp_s 56.5 182.8 vss_s 23.0 182.8} {
     set cx [dict get $column $net]
     m3 [expr {$cx - 0.2}] [expr {$y - 0.3}] $left [expr {$y + 0.3}]
@@ -502,23 +431,15 @@ foreach {key x} $column {
 }
 
 # ports, in the schematic's order
-set ports {
-    iref  metal4 114.0 0.0 114.6 0.6
-    vbias metal4 35.7 14.0 36.3 14.6
-    vbn   metal4 143.7 0.0 144.3 0.6
-    vbuf  metal4 110.2 0.0 110.8 0.6
-    vvar0 metal4 22.3 20.0 22.9 20.6
-    vvar1 metal4 13.4 20.0 14.0 20.6
-    vvar2 metal4 7.2 20.0 7.8 20.6
-    vdd   metal3 0.4 61.0 1.4 63.0
-    vss   metal3 0.2 0.7 1.2 1.3
-}
-set index 0
-foreach {name layer x1 y1 x2 y2} $ports {
-    paint_rect $layer $x1 $y1 $x2 $y2
-    label $name c $layer
-    port make [incr index]
-}
+pin iref  metal4 114.0 0.0 114.6 0.6
+pin vbias metal4 35.7 14.0 36.3 14.6
+pin vbn   metal4 143.7 0.0 144.3 0.6
+pin vbuf  metal4 110.2 0.0 110.8 0.6
+pin vvar0 metal4 22.3 20.0 22.9 20.6
+pin vvar1 metal4 13.4 20.0 14.0 20.6
+pin vvar2 metal4 7.2 20.0 7.8 20.6
+pin vdd   metal3 0.4 61.0 1.4 63.0
+pin vss   metal3 0.2 0.7 1.2 1.3
 
 select top cell
 drc catchup

@@ -15,9 +15,7 @@ load vco_macro -force
 set gap {core_bank 5.0 bank_buffer 4.0 core_dac 6.0 bias_core 4.5 channel 3.0 ring 5.0 ring_gap 1.0}
 proc gap {name} {return [dict get $::gap $name]}
 
-proc box_um {} {
-    return [lmap value [box values] {expr {$value / 200.0}}]
-}
+proc box_um {} {return [lmap value [box values] {expr {$value / 200.0}}]}
 
 # Place a block by its own bounding box: x0 or x1 (left or right edge) or
 # xc (centre) and y0 or y1 (bottom or top edge), in um
@@ -28,8 +26,7 @@ proc put {cell name orient args} {
     identify $name
     lassign [box_um] x0 y0 x1 y1
     set target [dict create {*}$args]
-    set dx 0
-    set dy 0
+    lassign {0 0} dx dy
     dict for {key value} $target {
         switch $key {
             x0 {set dx [expr {$value - $x0}]}
@@ -39,8 +36,7 @@ proc put {cell name orient args} {
             y1 {set dy [expr {$value - $y1}]}
         }
     }
-    set dx [um $dx]
-    set dy [um $dy]
+    lassign [list [um $dx] [um $dy]] dx dy
     if {$dx > 0} {move e $dx} elseif {$dx < 0} {move w [expr {-$dx}]}
     if {$dy > 0} {move n $dy} elseif {$dy < 0} {move s [expr {-$dy}]}
     set edges [box_um]
@@ -57,30 +53,13 @@ proc pin_rect {name} {
     return [box_um]
 }
 
-proc pin_x {name} {
-    lassign [pin_rect $name] x0 y0 x1 y1
-    return [expr {($x0 + $x1) / 2.0}]
-}
-
-proc pin_y {name} {
-    lassign [pin_rect $name] x0 y0 x1 y1
-    return [expr {($y0 + $y1) / 2.0}]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    paint_rect $layer $x1 $y1 $x2 $y2
-}
+proc pin_x {name} {lassign [pin_rect $name] x0 y0 x1 y1; return [expr {($x0 + $x1) / 2.0}]}
+proc pin_y {name} {lassign [pin_rect $name] x0 y0 x1 y1; return [expr {($y0 + $y1) / 2.0}]}
+proc rect {layer x1 y1 x2 y2} {paint_rect $layer $x1 $y1 $x2 $y2}
 
 # a wire of width w along x or y, from one coordinate to another
-proc hwire {layer y x1 x2 w} {
-    set h [expr {$w / 2.0}]
-    paint_rect $layer $x1 [expr {$y - $h}] $x2 [expr {$y + $h}]
-}
-
-proc vwire {layer x y1 y2 w} {
-    set h [expr {$w / 2.0}]
-    paint_rect $layer [expr {$x - $h}] $y1 [expr {$x + $h}] $y2
-}
+proc hwire {layer y x1 x2 w} {paint_rect $layer $x1 [expr {$y - $w / 2.0}] $x2 [expr {$y + $w / 2.0}]}
+proc vwire {layer x y1 y2 w} {paint_rect $layer [expr {$x - $w / 2.0}] $y1 [expr {$x + $w / 2.0}] $y2}
 
 # Via cut areas at (x, y) with their metals; a stack from one level to another
 set cut {via1 {0.26 metal1 0.06 metal2 0.06} via2 {0.28 metal2 0.06 metal3 0.06}
@@ -128,15 +107,6 @@ proc stack_area {x y from to w h} {
     }
 }
 
-# A row of cuts along x between two metals, for the ring corners and wide straps
-proc via_row {level x1 x2 y} {
-    set size [lindex [dict get $::cut $level] 0]
-    set pitch [expr {$size + 0.6}]
-    for {set x [expr {$x1 + $size}]} {$x < $x2 - $size} {set x [expr {$x + $pitch}]} {
-        dot $level $x $y
-    }
-}
-
 # Ports in the schematic's order, with their LEF class and use
 set ports {
     vdd inout power  vss inout ground  iref input analog  vtune input analog
@@ -150,9 +120,7 @@ proc pin {name layer x1 y1 x2 y2} {
     set index 0
     foreach {port class use} $::ports {
         incr index
-        if {$port eq $name} {
-            break
-        }
+        if {$port eq $name} break
     }
     if {$port ne $name} {
         error "vco_macro: $name is no port of the macro"
@@ -205,28 +173,19 @@ proc frame {layer inset top width top_width opening} {
 frame metal4 0 0 $ring $top_side 0
 frame metal4 $step [expr {$top_side + [gap ring_gap]}] $ring $ring $opening
 
-set vdd_left [expr {$edge_x0 + $ring / 2.0}]
 set vss_left [expr {$edge_x0 + $step + $ring / 2.0}]
-set vdd_right [expr {$edge_x1 - $ring / 2.0}]
 set vss_right [expr {$edge_x1 - $step - $ring / 2.0}]
 set vdd_bottom [expr {$edge_y0 + $ring / 2.0}]
 set vss_bottom [expr {$edge_y0 + $step + $ring / 2.0}]
 set vdd_top [expr {$edge_y1 - 1.0}]
 set vss_top [expr {$edge_y1 - 3.0 - $ring / 2.0}]
-set vss_top_inner [expr {$edge_y1 - 3.0 - $ring}]
-set vss_bottom_inner [expr {$edge_y0 + $step + $ring}]
 
 # Tank nets. The bank's own outp and outn bars carry them from the core's
 # drain straps to the buffer, so the assembly adds a short metal4 jog below
 # the bank and metal5 above it. Both sides are mirror images.
-set bank_bar {}
 foreach net {outp outn} {
-    lassign [pin_rect Xbank/$net] x0 y0 x1 y1
-    dict set bank_bar $net [list $x0 $x1 $y1]
-}
-foreach {net side} {outp -1 outn 1} {
     lassign [pin_rect Xcore/$net] dx0 dy0 dx1 dy1
-    lassign [dict get $bank_bar $net] bx0 bx1 btop
+    lassign [pin_rect Xbank/$net] bx0 - bx1 btop
     set centre [expr {($bx0 + $bx1) / 2.0}]
 
     # The riser under the bank is 1 um wide: the bank's code and supply

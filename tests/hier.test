@@ -1,4 +1,4 @@
-# Unit tests of the hierarchical macro netlist (layout/hier_macro.tcl)
+# Unit tests of the hierarchical macro netlist (views/hier_macro.tcl)
 #
 # The cases in tests/cases/hier are a tiny macro (tiny.spice) of two small
 # blocks (blocks/blka, blocks/blkb) and its flat extraction by hand
@@ -34,7 +34,7 @@ namespace import ::tcltest::test
 tcltest::configure {*}$argv
 
 set root [file normalize [file join [file dirname [info script]] ..]]
-set script [file join $root layout hier_macro.tcl]
+set script [file join $root views hier_macro.tcl]
 set cases [file join $root tests cases hier]
 
 proc case {name} {

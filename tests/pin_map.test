@@ -1,11 +1,11 @@
-# Unit tests of the macro's pin map from its LEF abstract (layout/pin_map.tcl)
+# Unit tests of the macro's pin map from its LEF abstract (views/pin_map.tcl)
 package require Tcl 8.6
 package require tcltest 2.5
 namespace import ::tcltest::test
 tcltest::configure {*}$argv
 
 set root [file normalize [file join [file dirname [info script]] ..]]
-set script [file join $root layout pin_map.tcl]
+set script [file join $root views pin_map.tcl]
 set cases [file join $root tests cases lef]
 
 # The script as the datasheet runs it; a failure raises its stderr message

@@ -1,7 +1,7 @@
 #!/usr/bin/env tclsh
 # Pin map of a hard macro from its LEF abstract, for the datasheet
 #
-#   tclsh layout/pin_map.tcl MACRO.lef ?MACRO_NAME?
+#   tclsh views/pin_map.tcl MACRO.lef ?MACRO_NAME?
 #
 # Prints a reStructuredText list-table of the macro's pins, one row a pin in
 # the LEF's order: name, direction, use, layer, its x and y in um from the
@@ -512,7 +512,7 @@ proc ::pin_map::document {macro} {
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
     if {[llength $argv] < 1 || [llength $argv] > 2} {
-        puts stderr "usage: tclsh layout/pin_map.tcl MACRO.lef ?MACRO_NAME?"
+        puts stderr "usage: tclsh views/pin_map.tcl MACRO.lef ?MACRO_NAME?"
         exit 2
     }
     if {[catch {puts [string trimright [pin_map::document [pin_map::read_lef {*}$argv]]]} message]} {

@@ -1,6 +1,6 @@
 # Hierarchical netlist of the drawn macro from its flat extraction
 #
-#   tclsh layout/hier_macro.tcl ?-abs FF? ?-rel FRACTION? FLAT.spice SCHEMATIC.spice BLOCKDIR > HIER.spice
+#   tclsh views/hier_macro.tcl ?-abs FF? ?-rel FRACTION? FLAT.spice SCHEMATIC.spice BLOCKDIR > HIER.spice
 #
 # FLAT.spice is signoff's flat, capacitance-only extraction of the macro
 # (build/extracted/vco_macro.spice): schematic port order, an inner net of
@@ -753,7 +753,7 @@ foreach key [lsort [dict keys $values]] {
 
 # The hierarchical netlist
 puts "* $name, hierarchical: each block as extracted alone (fingers merged), and the"
-puts "* top's own wiring from the flat extraction, by layout/hier_macro.tcl"
+puts "* top's own wiring from the flat extraction, by views/hier_macro.tcl"
 puts "* flat: $flat_path"
 foreach instance $instances {
     set model [lindex $instance 1]

@@ -169,8 +169,8 @@ scripts (layout/BLOCK.tcl) and then the macro with its LEF
 (layout/vco_macro.tcl, build/lef/vco_macro.lef). `make extracted` extracts
 each block with its fingers merged, and the macro hierarchically: Magic's
 flat extraction (layout/flat_macro.toml) less the blocks' own gives the
-top's wiring (layout/hier_macro.tcl, which prints it net by net). `make
-pin-map` writes the datasheet's pin map from the LEF (layout/pin_map.tcl,
+top's wiring (views/hier_macro.tcl, which prints it net by net). `make
+pin-map` writes the datasheet's pin map from the LEF (views/pin_map.tcl,
 doc/vco_macro_pins.rst, which signoff checks against a fresh one), and
 `make layout-png` draws doc/BLOCK_layout.png for each block and the macro.
 `make model` compiles the Verilog-A model (model/vco_tank.va) with OpenVAF.
@@ -179,7 +179,10 @@ doc/vco_macro_pins.rst, which signoff checks against a fresh one), and
 (doc/model_bias.rst), `make crossings` runs the crossings of the ranges
 (doc/crossings.rst), `make records` the long records on the model
 (doc/records.rst), and `make plots` the datasheet's plots, which installs
-gnuplot-nox when it is missing. These five run outside CI.
+gnuplot-nox when it is missing. These five run outside CI, and so does
+`make licon16-case`, the smallest case of the licon.16 tool row in
+signoff/pending: one finger of the kit's varactor alone, where Magic's full
+rules flag licon.16 and the KLayout deck does not.
 
 ## Tools
 
