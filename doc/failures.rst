@@ -335,10 +335,10 @@ The macro's wiring moved the band plan
 With the drawn wiring in place of the 6 fF estimate the bands fell about
 20 MHz. At ff_cold the chosen band then reached down only to 4838.9 MHz,
 1 MHz inside band_low, and at ss_hot 4.87 GHz fell midway between bands 0
-and 1 (band bench, design runs). The tank coil went from 2.25 to 2.265 nH,
-which moves every band down another 15 MHz: ff_cold locks at 0.6 V on
-band 4, 4823.6 MHz at 1.0 V, and ss_hot locks on band 0 with 4973 MHz at
-0.2 V (design runs).
+and 1 (band bench, design runs on the macro's extraction). The tank coil
+went from 2.25 to 2.265 nH, which moves every band down another 15 MHz:
+ff_cold locks at 0.6 V on band 4, 4823.6 MHz at 1.0 V, and ss_hot locks
+on band 0 with 4973 MHz at 0.2 V (design runs, extracted macro).
 
 signoff extract returns our own netlist once a cell has one
 -----------------------------------------------------------
