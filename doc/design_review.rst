@@ -134,8 +134,9 @@ that covers it. "Not yet" names the stage that will cover it.
        points a trim. Points of 50 ns at a 7 ps step with the trapezoidal
        warp taken out. The extracted fingers are merged back into m before
        simulation. On the macro the current step starts at the DAC's floor:
-       11 to 16 points a trim in the final CI run, whose whole .ci/run took
-       4,948 s of CPU.
+       11 to 16 points a trim in the last two CI runs, whose whole .ci/run
+       took 4,948 s and 6,004 s of CPU on the same design (the machine's
+       spread; cpu_budget in signoff/pending).
      - The README's CPU table from the CI run. doc/accuracy.rst: step and
        length check at the corner that settles slowest (accuracy bench).
    * - R3-2
