@@ -45,6 +45,10 @@ Pins
    * - cur0, cur1, cur2, cur3
      - input
      - Current code, cur0 is the LSB. The tail current is (6 + code) x 0.22 mA.
+       At ff_cold, code 15 takes the core pair above the 1.95 V that the
+       kit allows its 1.8 V devices (1.98 V between gate and source in the
+       design review's case, item R5-3), so the top codes are not for fast,
+       cold parts.
      - 0 V or vdd
    * - lop, lon
      - output
@@ -117,10 +121,11 @@ Operating conditions
 
 Every figure in this document is taken with the radio's drive and load
 around the macro. The supply comes through 1 ohm with a 1 ns edge, iref from
-a 20 uA source with 1 Mohm and 0.5 pF at the pin, vtune through 1 kohm with
-10 pF at the pin, and each code pin through 1 kohm. Each of lop and lon
-drives one nfet_01v8 gate (W = 4 um in 2 fingers, L = 0.15 um) with its
-drain and source at 0.3 V, plus 20 fF of wire.
+a 20 uA source with 1 Mohm and 0.5 pF at the pin, already flowing when the
+supply steps, vtune through 1 kohm with 10 pF at the pin, and each code pin
+through 1 kohm. Each of lop and lon drives one nfet_01v8 gate (W = 4 um in
+2 fingers, L = 0.15 um) with its drain and source at 0.3 V, plus 20 fF of
+wire.
 
 The corners are the following. At the slow corners the resistors and
 capacitors are at their high extreme, and at the fast corner at their low
@@ -160,9 +165,9 @@ varactors' mean capacitance, and then falls as the core's own capacitance
 grows with its current. So the band is chosen again at the trimmed code
 (see the example under Trim procedure).
 
-After a supply step the macro starts without help. The bias block has its
-own start-up circuits, and the tank reaches 90% of its final swing within
-the startup row's limit (Results).
+After a supply step, with iref already flowing, the macro starts without
+help. The bias block has its own start-up circuits, and the tank reaches
+90% of its final swing within the startup row's limit (Results).
 
 Trim procedure
 --------------
@@ -375,7 +380,7 @@ Source column says which.
      - met
      - CI vco
      - extracted layout
-   * - startup, 90% of the settled swing after a supply step at 1.14 V
+   * - startup, 90% of the settled swing after a supply step at 1.14 V, with iref already flowing
      - 100 ns max
      - 59.1 ns
      - ss_cold
@@ -804,5 +809,4 @@ These items are still open:
   check (`make taps`) finds every tap of vco_core and vco_macro contacted.
 
 The operating point comes next: the power and each block's current at the
-trimmed codes, the device voltages, and what one trim at 27 C holds over
-temperature.
+trimmed codes, and what one trim at 27 C holds over temperature.

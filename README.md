@@ -74,7 +74,7 @@ column says what each figure comes from.
 |---|---|---|---|---|---|---|
 | band_low, chosen band's lowest frequency | 4840 MHz max | 4823.6 MHz | ff_cold | 4755.5 to 4823.6 | met | extracted macro |
 | band_high, chosen band's highest frequency | 4900 MHz min | 4949.0 MHz | ss_cold | 4949.0 to 4987.4 | met | extracted macro |
-| startup, 90% of the settled swing after a supply step at 1.14 V | 100 ns max | 59.1 ns | ss_cold | 40.8 to 59.1 | met | extracted macro |
+| startup, 90% of the settled swing after a supply step at 1.14 V, with iref already flowing | 100 ns max | 59.1 ns | ss_cold | 40.8 to 59.1 | met | extracted macro |
 | swing, tank, trimmed code, ss_hot | 0.6 V min | 0.777 V | ss_hot | | met | extracted macro |
 | swing_mismatch, 8 fixed-seed samples | 0.6 V min | 0.688 V | ss_hot sample 4 | 0.688 to 0.831 | met | extracted macro |
 | pushing, 1.14 to 1.26 V | 200 MHz/V max | 87.4 MHz/V | ss_cold | 40.5 to 87.4 | met | extracted macro |
