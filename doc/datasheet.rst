@@ -45,10 +45,12 @@ Pins
    * - cur0, cur1, cur2, cur3
      - input
      - Current code, cur0 is the LSB. The tail current is (6 + code) x 0.22 mA.
-       At ff_cold, code 15 takes the core pair above the 1.95 V that the
-       kit allows its 1.8 V devices (1.98 V between gate and source in the
-       design review's case, item R5-3), so the top codes are not for fast,
-       cold parts.
+       At ff_cold, code 15 takes the core pair to 2.02 to 2.17 V between
+       gate and source and 2.00 to 2.16 V from drain to gate, above the
+       1.95 V that the kit allows its 1.8 V devices, so the top codes are
+       not for fast, cold parts (benches/vco_macro_lo.sp at ff_cold with the
+       current code at 15: band 3 at 0.6 V and band 0 at 0.2 and 1.0 V, one
+       kicked point each, extracted layout).
      - 0 V or vdd
    * - lop, lon
      - output

@@ -134,9 +134,10 @@ that covers it. "Not yet" names the stage that will cover it.
        points a trim. Points of 50 ns at a 7 ps step with the trapezoidal
        warp taken out. The extracted fingers are merged back into m before
        simulation. On the macro the current step starts at the DAC's floor:
-       11 to 16 points a trim in the last two CI runs, whose whole .ci/run
-       took 4,948 s and 6,004 s of CPU on the same design (the machine's
-       spread; cpu_budget in signoff/pending).
+       11 to 16 points a trim. The last three CI runs of .ci/run took
+       4,948 s, 6,004 s and, in the final one, 5,606 s of CPU on the same
+       design and points (the machine's spread), against a budget of
+       6,000 s.
      - The README's CPU table from the CI run. doc/accuracy.rst: step and
        length check at the corner that settles slowest (accuracy bench).
    * - R3-2
@@ -322,7 +323,9 @@ that covers it. "Not yet" names the stage that will cover it.
      - serious
      - Not yet (stage 7): a device_voltage row at the trimmed codes and the
        highest safe code a corner in the datasheet.
-     - Not yet.
+     - Not yet. The datasheet's current-code row warns against code 15 at
+       ff_cold: 2.02 to 2.17 V VGS on the extracted macro (three kicked
+       points, benches/vco_macro_lo.sp at code 15).
    * - R5-4
      - The datasheet had the current code's effect on frequency backwards.
      - minor

@@ -212,34 +212,35 @@ five blocks joined in a netlist.
 
 | Bench | Runs | Points | CPU | Longest run | CPU a point | Previous stage |
 |---|---|---|---|---|---|---|
-| band | 4 | 71 | 799 s | 224 s | 11.3 s | 6.9 s |
-| startup | 4 | 73 | 824 s | 248 s | 11.3 s | 6.9 s |
-| swing (with 8 mismatch samples) | 9 | 124 | 1317 s | 168 s | 10.6 s | 6.4 s |
-| pushing | 4 | 63 | 629 s | 196 s | 10.0 s | 6.1 s |
-| power | 1 | 7 | 79 s | 79 s | 11.3 s | 6.4 s |
-| lo | 4 | 55 | 544 s | 175 s | 9.9 s | 6.1 s |
-| negres | 4 | 104 | 71 s | 21 s | 0.7 s | 0.4 s |
-| pn | 4 | 61 | 542 s | 166 s | 8.9 s | 5.0 s |
-| model | 4 | 32 | 397 s | 109 s | 12.4 s | 7.2 s |
-| fault varactor_to_vss (negres, every corner) | 4 | 104 | 73 s | 20 s | 0.7 s | 0.3 s |
-| fault band_swap (model, every corner) | 4 | 32 | 394 s | 113 s | 12.3 s | 6.1 s |
-| benches and faults | 46 | 726 | 5668 s | | | |
+| band | 4 | 71 | 707 s | 205 s | 10.0 s | 6.9 s |
+| startup | 4 | 73 | 737 s | 230 s | 10.1 s | 6.9 s |
+| swing (with 8 mismatch samples) | 9 | 124 | 1149 s | 154 s | 9.3 s | 6.4 s |
+| pushing | 4 | 63 | 616 s | 202 s | 9.8 s | 6.1 s |
+| power | 1 | 7 | 78 s | 78 s | 11.2 s | 6.4 s |
+| lo | 4 | 55 | 573 s | 180 s | 10.4 s | 6.1 s |
+| negres | 4 | 104 | 66 s | 18 s | 0.6 s | 0.4 s |
+| pn | 4 | 61 | 517 s | 153 s | 8.5 s | 5.0 s |
+| model | 4 | 32 | 414 s | 111 s | 12.9 s | 7.2 s |
+| fault varactor_to_vss (negres, every corner) | 4 | 104 | 60 s | 16 s | 0.6 s | 0.3 s |
+| fault band_swap (model, every corner) | 4 | 32 | 347 s | 101 s | 10.8 s | 6.1 s |
+| benches and faults | 46 | 726 | 5265 s | | | |
 
 The whole of .ci/run (Debian check, unit tests, layouts with the macro and
 its LEF, extraction, the model's compilation, the seven configurations with
-their faults) took 6,004 s of user and system CPU and 18.6 minutes of wall
-time on 8 cores, 4 s over the architecture's budget of 6,000 s, so the
-budget stands in signoff/pending (cpu_budget). On a 2-core machine that is
-about 55 minutes, inside the 120-minute limit. The macro's own
-configuration (drc, lvs, pex, lef, its row and its fault) took about 80 s
-of wall time (its reports' check times).
+their faults) took 5,606 s of user and system CPU (5,525 s user, 81 s
+system) and 17.2 minutes of wall time on 8 cores, within the
+architecture's budget of 6,000 s. On a 2-core machine that is about
+50 minutes, inside the 120-minute limit. The macro's own configuration
+(drc, lvs, pex, lef, its row and its fault) took about 70 s of wall time
+(its reports' check times).
 
 The CPU of one design moves by about a fifth between runs on this machine.
-The CI run before the final one, on the same layouts and netlists (the
-final commit only rewrote the bias and macro scripts into fewer lines,
-with identical GDS and extraction, and moved two scripts), gave the same
-726 points and the same figures in 4,948 s: 8.4 s a point on the band
-bench against 11.3 s here. The same point deck (band 3, code 8, 0.6 V,
+The two CI runs before the final one, on the same layouts and netlists,
+gave the same 726 points and the same figures in 4,948 s and 6,004 s
+(8.4 and 11.3 s a point on the band bench, against 10.0 s here); the
+6,004 s run was 4 s over the budget. After it only documents changed; the
+4,948 s run came before the bias and macro scripts were rewritten into
+fewer lines, with identical GDS and extraction. The same point deck (band 3, code 8, 0.6 V,
 tt) ran in 17 to 21 s with the previous stage's netlist and with the
 macro's, and the previous stage's power bench took 9.3 s a point where its
 own CI run took 6.4 s, so the netlist costs what it did. The first CI run
